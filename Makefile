@@ -1,0 +1,62 @@
+CELLS := ep_inv_x1 ep_nand2_x1 ep_tap
+CONFIG := signoff/epochsync.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+LEF_HEADER := \# Written by make lef (layout/lef.tcl) from the Magic layout; edit layout/ instead.
+
+export CELLS
+
+# Runs one target and prints its wall time
+timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1); status=$$?; \
+	echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all layout lef views extract hardening unit signoff test clean
+
+all: layout lef
+
+# LAYOUT
+layout: $(CELLS:%=build/mag/%.mag)
+
+build/mag/%.mag: layout/%.tcl layout/lib.tcl
+	@mkdir -p build/log
+	CELLS=$* $(MAGIC) layout/build.tcl > build/log/layout_$*.txt 2>&1 || (cat build/log/layout_$*.txt; exit 1)
+	@test -s $@ || (echo "layout: $@ was not written"; exit 1)
+
+# LEF
+lef: layout
+	@mkdir -p build/lef build/log
+	$(MAGIC) layout/lef.tcl > build/log/lef.txt 2>&1 || (cat build/log/lef.txt; exit 1)
+	@for cell in $(CELLS); do \
+	    test -s build/lef/$$cell.lef || { echo "lef: build/lef/$$cell.lef was not written"; exit 1; }; \
+	    { echo "$(LEF_HEADER)"; cat build/lef/$$cell.lef; } > build/lef/$$cell.tmp && mv build/lef/$$cell.tmp build/lef/$$cell.lef; \
+	done
+	cp lef/ep_site.lef build/lef/ep_site.lef
+
+# Committed views are copies of the built ones
+views: lef
+	for cell in $(CELLS); do cp build/lef/$$cell.lef lef/$$cell.lef; done
+
+extract: layout
+	signoff extract $(CONFIG) $(CELLS)
+
+# Magic exits 0 on a missing script, so the script's presence is tested first
+hardening: layout
+	@test -f hardening/check.tcl || { echo "hardening: hardening/check.tcl is missing"; exit 1; }
+	MAG_DIR=build/mag $(MAGIC) hardening/check.tcl
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+test:
+	@$(call timed,all)
+	@$(call timed,hardening)
+	@$(call timed,unit)
+	@$(call timed,signoff)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

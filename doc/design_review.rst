@@ -1,0 +1,96 @@
+Design review
+=============
+
+DR-1 to DR-11 are the findings of the plan's design review, held before any design work, each a failing case worked through the plan. The R2 rows are a second set of cases, found later by reading the plan and the specification. DR-12 was found while fixing the row template.
+
+The R2 cases concern ep_rsync_dff, the MTBF tool and the results page, none of which is built yet, so they were worked through by arithmetic and not simulated. They hold for the plan as written. Where a part is not built yet, the fix is written here as the rule that part must follow, and the case stands on signoff/pending until it is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - ep_inv_x1 on the first y budget put the n gate 0.21 um and 0.18 um from written pSD (pSD.j asks 0.30), broke Gat.d with poly end caps at both ptap strips and had no room for a gate contact. ep_tap has no gate, so it could not show this.
+     - high
+     - New y budget with gates 0.33 um from every ptap. The template was fixed only after ep_inv_x1 passed DRC between two ep_tap cells and the abutment check. Gate contacts are in line with the finger, on the side facing the inner strip (doc/template.md).
+     - signoff drc and abutment on every cell (passing)
+   * - DR-2
+     - A limit of 40 ps on the jamb latch's tau at the slow corner sat at the floor of a bare conventional pair (39 to 46 ps), before slave and wiring.
+     - high
+     - The locked limit is 65 ps.
+     - spec:jamb_tau (pending, step 5)
+   * - DR-3
+     - The plan's ep_rsync_dff figures were about 2.5 times low, leaving rsync_tau and rsync_tau_lv no room for extraction.
+     - high
+     - Measured bare-core figures in the plan, locked limits of 40 ps and 350 ps, node capacitance of A and B budgeted, master core laid out and extracted first. With the loads held off the core stays above 6 ns, so boost_cut still fails by over an order of magnitude.
+     - spec:rsync_tau, spec:rsync_tau_lv, fault boost_cut (pending, step 6)
+   * - DR-4
+     - A pull-down-only slave read through one inverter gives two stages to Q on one edge and three on the other, about 40 % CK-to-Q mismatch against a 15 % limit.
+     - high
+     - The slave is written in both directions while CK is high, and both edges of Q pass through the same number of stages.
+     - spec:jamb_ckq_match, spec:rsync_ckq_match (pending, steps 3 and 6)
+   * - DR-5
+     - In ep_rsync_dff with CK high near d0, FA = FB = 1 turns on both halves of a jamb slave, so Q pulses during metastability and one side of the tau curve goes flat.
+     - high
+     - The slave is a clocked set-reset latch with active-low inputs, whose hold state is FA = FB = 1. The meta bench checks that SA, SB and Q stay put while both filter outputs are high.
+     - meta_rsync bench check (pending, step 6)
+   * - DR-6
+     - The tau bench timed CK-to-Q on both sides of d0, but on the old-value side Q never switches, so tau0 and the mismatch could not be formed.
+     - high
+     - tau1 is measured with Q low and D rising, tau0 with Q high and D falling, each fitted on the side where Q switches.
+     - ideal-latch test on both sides, spec:*_tau_match (pending, step 5)
+   * - DR-7
+     - With the deepest fitted offset equal to the final bisection bracket, the position of d0 inside the bracket alone gave up to 9 % tau mismatch on a symmetric latch.
+     - medium
+     - The final bracket is at least 100 times smaller than the smallest fitted offset, and parameters reach ngspice at full precision.
+     - ideal-latch test with the balance point at a bracket edge (pending, step 5)
+   * - DR-8
+     - Critical charge bisected until the stored value flips has no upper bracket on BOOST, FA and FB, so the bench would time out or print its cap as a value.
+     - high
+     - An upset is a wrong Q, a master or slave flip, or a glitch at Q past VDD/2, with strike times over both clock phases. The ceiling is 200 fC and is reported as no upset. BOOST is reported apart and kept out of qcrit_min_fC.
+     - seu benches and a test with a node that never flips (pending, step 7)
+   * - DR-9
+     - On a clean clone the datasheets were built before the hardening report and the spec results existed, and every view but Liberty is compared word for word, so a fresh figure in Verilog or a datasheet fails the rebuilt check.
+     - high
+     - Hardening runs before datasheets. Verilog and datasheets come from the committed lib/ and a committed results page that names its signoff run.
+     - rebuilt check on a clean clone (passing for LEF; Verilog and datasheets pending)
+   * - DR-10
+     - The small-signal estimate read C as PSP's intrinsic cgg and cdd and counted the A to B coupling once at most, so tau_ss came out 11 or 1.5 times off on a bare pair.
+     - medium
+     - C counts every device capacitance at the node and twice the A to B coupling. The ideal latch gets a coupling capacitor, with tau = (C + 2 Cc) / (gm - 1/R).
+     - spec:*_tau_ss and the ideal-latch test (pending, step 5)
+   * - DR-11
+     - Setup and hold tables of 5 by 5 with the tau, charge and fault runs would take over two hours on a 2-core machine.
+     - medium
+     - Constraint tables are 3 by 3 at most, bisected to 1 ps, and each CI step prints its wall time.
+     - CI wall time per step (pending, step 3)
+   * - DR-12
+     - The plan's side segment of 0.15 um gives a pSD bar of 0.21 um at a ptap segment and a pSD notch of 0.21 um at an ntap segment. ep_inv_x1 in three sites with such segments failed pSD.a and pSD.b in the kit's deck.
+     - high
+     - Side segments are 0.25 um wide, which gives exactly 0.31 um in both rules. ep_inv_x1 takes four sites.
+     - signoff drc and abutment (passing); the three-site variant is tests/cases/template_side_0p15.patch
+   * - R2-1
+     - ep_rsync_dff at 0.6 V with an 8 ns clock: the master resolves with tau 240 ps only until CK falls at 4 ns. If FA or FB is switching then, the slave closes near balance and resolves with its own unboosted tau, which no row limits. A slave tau of 2 ns would give an exponent of about 18.7 where the MTBF tool uses 33.3.
+     - high
+     - The meta bench must also measure the slave's tau, by dropping CK while the master resolves, at the corners and at 0.6 V, under a limit of our own. tools/mtbf.tcl must use the master's tau over the high phase and the slave's over the low phase.
+     - review:slave_tau (pending, steps 5 and 6)
+   * - R2-2
+     - For ep_sync2 a user enters n = 2. At 500 MHz, tau 200 ps, t_a 200 ps and t_setup + t_cq of 0.6 ns, only one interval of 1.4 ns lies between the two flops, so P_sf is 9.1e-5. T_w = n (T_clock - t_setup - t_cq) gives 2.8 ns and 8.3e-8, about 1,100 times too good. The lecture test supplies T_w directly and cannot see it.
+     - high
+     - In tools/mtbf.tcl, n counts flops and T_w = (n - 1)(T_clock - t_setup - t_cq), plus a last-stage slack only when the user states one. The tests cover T_w for two and three flops as well as the lecture example.
+     - review:mtbf_stages (pending, step 5)
+   * - R2-3
+     - With Q = 0 and CK low, D rises, the master stores 1 and its filter output falls. D falls just before CK rises, leaving A and B near balance. At 0.6 V the filter output is still low when the slave opens, so Q is set to 1, and it falls late if the master resolves to 0. The meta bench always starts with master and Q equal, and checks only while both filter outputs are high.
+     - high
+     - The slave must not open until a stale filter output has had time to release. The meta bench adds cases in which the master holds the opposite of Q before D returns near the edge, and checks Q from the CK edge on.
+     - review:stale_filter_pulse (pending, step 6)
+   * - R2-4
+     - A results page committed at tau = 220 ps stays in the datasheet after a layout change raises tau to 340 ps, which still passes the 350 ps row. The datasheet is rebuilt from the committed page, so the rebuilt check passes while the page is wrong by a factor of about ten million in failure rate at T_w = 10 ns. Critical charge goes stale the same way.
+     - high
+     - After signoff run, make test compares every figure of doc/results/ with the fresh report.json within a stated tolerance, and fails on a difference or a missing figure.
+     - review:stale_results (pending, step 9)
