@@ -1,7 +1,7 @@
 .SUBCKT ep_nand2_x1 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
-MN0 net1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MN1 Y B net1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-MP1 Y B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN0 net1 A VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
+MN1 Y B net1 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
+MP1 Y B VDD VDD sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
 .ENDS

@@ -3,19 +3,19 @@ source [file join [file dirname [info script]] lib.tcl]
 ep::begin ep_nand2_x1 5
 
 # N STACK
-ep::diffusion ndiff 0.335 2.065 0.51 1.25
-set a_n [ep::gate n 0.74 0.51 1.25]
-set b_n [ep::gate n 1.66 0.51 1.25]
+ep::diffusion ndiff 0.335 2.065 0.51 1.31
+set a_n [ep::gate n 0.74 0.51 1.31]
+set b_n [ep::gate n 1.66 0.51 1.31]
 set vss [ep::contact_column ndc 0.485 0.58 1.115]
 set n_out [ep::contact_column ndc 1.915 0.58 1.115]
 
 # P PAIR
-ep::diffusion pdiff 0.335 2.065 3.41 4.53
-set a_p [ep::gate p 0.74 3.41 4.53]
-set b_p [ep::gate p 1.66 3.41 4.53]
-set vdd_left [ep::contact_column pdc 0.485 3.545 4.46]
-set p_out [ep::contact_column pdc 1.20 3.545 4.46]
-set vdd_right [ep::contact_column pdc 1.915 3.545 4.46]
+ep::diffusion pdiff 0.335 2.065 3.81 4.53
+set a_p [ep::gate p 0.74 3.81 4.53]
+set b_p [ep::gate p 1.66 3.81 4.53]
+set vdd_left [ep::contact_column pdc 0.485 3.945 4.46]
+set p_out [ep::contact_column pdc 1.20 3.945 4.46]
+set vdd_right [ep::contact_column pdc 1.915 3.945 4.46]
 
 # SUPPLIES
 ep::rect m1 0.13 0 0.565 [lindex $vss 1]
