@@ -3,13 +3,13 @@ source [file join [file dirname [info script]] lib.tcl]
 ep::begin ep_inv_x1 4
 
 # N FINGER
-ep::diffusion ndiff 0.335 1.145 0.51 1.25
+ep::rect ndiff 0.335 0.51 1.145 1.25
 set n_pad [ep::gate n 0.74 0.51 1.25]
 set vss [ep::contact_column ndc 0.485 0.58 1.115]
 set n_out [ep::contact_column ndc 0.995 0.58 1.115]
 
 # P FINGER
-ep::diffusion pdiff 0.335 1.145 3.41 4.53
+ep::rect pdiff 0.335 3.41 1.145 4.53
 set p_pad [ep::gate p 0.74 3.41 4.53]
 set vdd [ep::contact_column pdc 0.485 3.545 4.46]
 set p_out [ep::contact_column pdc 0.995 3.545 4.46]

@@ -3,14 +3,14 @@ source [file join [file dirname [info script]] lib.tcl]
 ep::begin ep_nand2_x1 5
 
 # N STACK
-ep::diffusion ndiff 0.335 2.065 0.51 1.31
+ep::rect ndiff 0.335 0.51 2.065 1.31
 set a_n [ep::gate n 0.74 0.51 1.31]
 set b_n [ep::gate n 1.66 0.51 1.31]
 set vss [ep::contact_column ndc 0.485 0.58 1.115]
 set n_out [ep::contact_column ndc 1.915 0.58 1.115]
 
 # P PAIR
-ep::diffusion pdiff 0.335 2.065 3.81 4.53
+ep::rect pdiff 0.335 3.81 2.065 4.53
 set a_p [ep::gate p 0.74 3.81 4.53]
 set b_p [ep::gate p 1.66 3.81 4.53]
 set vdd_left [ep::contact_column pdc 0.485 3.945 4.46]

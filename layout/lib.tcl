@@ -13,15 +13,11 @@ namespace eval ep {
     variable outer_ntap {4.86 5.22}
     variable nwell_bottom 2.29
     variable nwell_over 0.24      ;# NW.e, NWell around ntap
-    variable n_bottom 0.51        ;# lowest n-channel diffusion edge
-    variable p_top 4.53           ;# highest p-channel diffusion edge
 
     # DEVICE RULES
     variable gate_length 0.13
     variable cut 0.16
     variable cut_space 0.18
-    variable cut_enclosure 0.07
-    variable cut_to_gate 0.11
     variable endcap 0.18
     variable pad 0.30            ;# poly pad around a gate contact
     variable pad_gap 0.07         ;# pad to diffusion
@@ -172,23 +168,14 @@ proc ep::inner_tie {ring x} {
 
 # DEVICES
 
-# Diffusion of one row of fingers. Gates are vertical poly from the
-# end cap on the outer side to an in-line contact pad on the inner side.
-proc ep::diffusion {type x1 x2 y1 y2} {
-    rect $type $x1 $y1 $x2 $y2
-}
-
-# Gate at centre x over diffusion y1..y2; the pad sits on the side facing
-# the middle of the cell (above n fingers, below p fingers). Returns the
-# pad contact centre.
-proc ep::gate {kind xc y1 y2 {pad_x {}}} {
+# Gate at centre x over diffusion y1..y2, from the end cap on the outer
+# side to an in-line contact pad on the side facing the middle of the cell
+# (above n fingers, below p fingers). Returns the pad contact centre.
+proc ep::gate {kind xc y1 y2} {
     variable gate_length
     variable endcap
     variable pad
     variable pad_gap
-    if {$pad_x eq ""} {
-        set pad_x $xc
-    }
     set g [expr {$gate_length / 2.0}]
     set p [expr {$pad / 2.0}]
     if {$kind eq "n"} {
@@ -200,10 +187,10 @@ proc ep::gate {kind xc y1 y2 {pad_x {}}} {
         set pad_low [expr {$pad_high - $pad}]
         rect poly [expr {$xc - $g}] $pad_low [expr {$xc + $g}] [expr {$y2 + $endcap}]
     }
-    rect poly [expr {min($xc - $g, $pad_x - $p)}] $pad_low [expr {max($xc + $g, $pad_x + $p)}] $pad_high
+    rect poly [expr {$xc - $p}] $pad_low [expr {$xc + $p}] $pad_high
     set yc [expr {($pad_low + $pad_high) / 2.0}]
-    cut pc $pad_x $yc
-    return [list $pad_x $yc]
+    cut pc $xc $yc
+    return [list $xc $yc]
 }
 
 # PINS
@@ -230,12 +217,6 @@ proc ep::pin {name track y1 y2 direction} {
     rect m1 [expr {$xc - $h}] $y1 [expr {$xc + $h}] $y2
     label_port $name [expr {$xc - $h}] $y1 [expr {$xc + $h}] $y2 $direction
     return $xc
-}
-
-# Labelled inner net, for benches and the hardening rules
-proc ep::node {name x1 y1 x2 y2} {
-    box [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
-    label $name c m1
 }
 
 # Ports are numbered in the schematic's order

@@ -25,7 +25,7 @@ The inner strips are contacted only where a Metal1 strap from the rail ends on t
 
 ## Side segments are 0.25 um wide
 
-The plan allowed an uncontacted side segment of 0.15 um, which would let ep_inv_x1 fit in three sites. Magic writes pSD 0.03 um around a ptap and keeps it 0.03 um clear of an ntap, so a 0.15 um ptap segment gives a pSD bar 0.21 um wide, and a 0.15 um ntap segment leaves a pSD notch of 0.21 um between the p regions of two abutting cells. Both break the kit's 0.31 um rules. The experiment is kept as tests/cases/template_side_0p15.patch; on a copy of the project it failed the signoff drc item with pSD.a at the right side segment of ep_inv_x1 and four pSD.b notches. At 0.25 um the pSD bar is exactly 0.31 um wide and the notch exactly 0.31 um, and every diffusion stays 0.335 um from the cell edge (0.18 um from the ring's pSD for pSD.d, and 0.18 um inside the p-region pSD for pSD.c). ep_inv_x1 therefore takes four sites.
+The plan allowed an uncontacted side segment of 0.15 um, which would let ep_inv_x1 fit in three sites. Magic writes pSD 0.03 um around a ptap and keeps it 0.03 um clear of an ntap, so a 0.15 um ptap segment gives a pSD bar 0.21 um wide, and a 0.15 um ntap segment leaves a pSD notch of 0.21 um between the p regions of two abutting cells. Both break the kit's 0.31 um rules. The experiment is kept as tests/cases/template_side_0p15.patch. Applied with `patch -p1` to a copy of the project, with the cell list cut to ep_inv_x1 and ep_tap, `make layout` and `signoff run signoff/epochsync.toml --only drc` failed with pSD.a at the right side segment of ep_inv_x1 and four pSD.b notches. At 0.25 um the pSD bar is exactly 0.31 um wide and the notch exactly 0.31 um, and every diffusion stays 0.335 um from the cell edge (0.18 um from the ring's pSD for pSD.d, and 0.18 um inside the p-region pSD for pSD.c). ep_inv_x1 therefore takes four sites.
 
 ## pSD and NWell as written to GDS
 
