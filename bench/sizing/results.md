@@ -47,7 +47,7 @@ tclsh bench/sizing/run.tcl -edge light        # light edge
 tclsh tests/sizing.test                        # tcltest cases of the driver
 ```
 
-Each invocation makes 146 runs and takes about one minute on 8 cores.
+Each invocation makes 134 runs (the candidate equal to the schematic is run once, as cdl) and takes about one minute on 8 cores.
 
 ## Balance
 
