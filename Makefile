@@ -10,9 +10,9 @@ export CELLS
 timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1); status=$$?; \
 	echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout lef views extract hardening unit signoff test clean
+.PHONY: all layout lef views extract lib verilog hardening unit signoff test clean
 
-all: layout lef
+all: layout lef extract lib verilog
 
 # LAYOUT
 layout: $(CELLS:%=build/mag/%.mag)
@@ -32,12 +32,24 @@ lef: layout
 	done
 	cp lef/ep_site.lef build/lef/ep_site.lef
 
-# Committed views are copies of the built ones
-views: lef
-	for cell in $(CELLS); do cp build/lef/$$cell.lef lef/$$cell.lef; done
-
 extract: layout
 	signoff extract $(CONFIG) $(CELLS)
+
+# LIBERTY AND VERILOG
+# Liberty is characterised on the extracted netlists; Verilog is written from the committed lib/
+lib: extract lef
+	tclsh char/characterise.tcl -cells "$(CELLS)"
+
+verilog:
+	tclsh char/verilog.tcl -cells "$(CELLS)"
+
+# Committed views are copies of the built ones. Verilog is rebuilt after the copy,
+# because it reads the committed Liberty.
+views: lef lib
+	for cell in $(CELLS); do cp build/lef/$$cell.lef lef/$$cell.lef; done
+	cp build/lib/*.lib lib/
+	$(MAKE) --no-print-directory verilog
+	cp build/verilog/*.v verilog/
 
 # Magic exits 0 on a missing script, so the script's presence is tested first
 hardening: layout
@@ -47,11 +59,16 @@ hardening: layout
 unit:
 	tclsh tests/all.tcl
 
-signoff: all
+# Judges what is in build/ now; make test builds it first
+signoff:
 	signoff run $(CONFIG)
 
 test:
-	@$(call timed,all)
+	@$(call timed,layout)
+	@$(call timed,lef)
+	@$(call timed,extract)
+	@$(call timed,lib)
+	@$(call timed,verilog)
 	@$(call timed,hardening)
 	@$(call timed,unit)
 	@$(call timed,signoff)

@@ -15,49 +15,6 @@ MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MP1 Y B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ENDS}
 
-set liberty {library (test) {
-  cell (cell_a) {
-    pin (Y) {
-      timing () {
-        related_pin : "A";
-        cell_rise (delay) {
-          index_1 ("0.0186, 0.0966");
-          index_2 ("0.001, 0.0234");
-          values ( \
-            "0.01, 0.02", \
-            "0.03, 0.04" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        cell_rise (delay) {
-          index_1 ("0.0186, 0.0966");
-          index_2 ("0.001, 0.0234");
-          values ( \
-            "0.11, 0.12", \
-            "0.13, 0.14" \
-          );
-        }
-        cell_fall (delay) {
-          index_1 ("0.0186, 0.0966");
-          index_2 ("0.001, 0.0234");
-          values ( \
-            "0.21, 0.22" \
-          );
-        }
-      }
-    }
-    pin (A) {
-      capacitance : 0.0029;
-      rise_capacitance : 0.0031;
-    }
-  }
-  cell (cell_b) {
-  }
-}
-}
-
 set good_log "RESULT tplh 5e-11\nRESULT tphl 4e-11\nRESULT trise 8e-11\nRESULT tfall 6e-11
 RESULT slew_in_rise 2e-11\nRESULT slew_in_fall 2e-11\nRESULT qrise 4.5e-15\nRESULT qfall -4.5e-15
 RESULT ylow 1e-6\nRESULT yhigh 1.2\n"
@@ -97,22 +54,6 @@ test fingers-4 {garbled width} -body {
     sizing::check_fingers 0.8O 1.00
 } -returnCodes error -match glob -result {n finger 0.8O um is outside*}
 
-test subckt-1 {missing subcircuit fails} -body {
-    sizing::read_subckt $nand2 ep_nor2_x1
-} -returnCodes error -result {subcircuit ep_nor2_x1 not found}
-
-test subckt-2 {subcircuit without .ends fails} -body {
-    sizing::read_subckt [string map {.ENDS ""} $nand2] ep_nand2_x1
-} -returnCodes error -result {subcircuit ep_nand2_x1 has no .ends}
-
-test instance-1 {pins are wired by name, not by position} -body {
-    sizing::instance DUT sg13g2_nand2_1 {Y A B VDD VSS} {A vdd B a_dut Y y VDD vdd VSS 0}
-} -result {XDUT y vdd a_dut vdd 0 sg13g2_nand2_1}
-
-test instance-2 {an unwired pin fails} -body {
-    sizing::instance DUT ep_nand2_x1 {A B Y VDD VSS} {A vdd Y y VDD vdd VSS 0}
-} -returnCodes error -result {no net for pin B of ep_nand2_x1}
-
 # DECKS
 test deck-1 {nand2 bench switches B with A high, four loads and three side copies} -body {
     set subckt [sizing::resize [split $nand2 \n] 0.80 0.72]
@@ -132,29 +73,13 @@ test deck-2 {light edge has no side copies} -body {
 } -result 0
 
 # RESULTS
-test results-1 {complete log} -body {
-    dict get [sizing::read_results $good_log] tphl
+test results-1 {a run reads every measure and checks the levels} -body {
+    dict get [sizing::read_run [dict create corner tt_1p20V_25C] $good_log] tphl
 } -result 4e-11
 
-test results-2 {failed measurement leaves an empty value} -body {
-    sizing::read_results [string map {"RESULT tfall 6e-11" "RESULT tfall "} $good_log]
-} -returnCodes error -result {tfall is not a number: ''}
-
-test results-3 {missing line} -body {
-    sizing::read_results [string map {"RESULT qfall -4.5e-15" ""} $good_log]
-} -returnCodes error -result {no qfall in the log}
-
-test results-4 {garbled value} -body {
-    sizing::read_results [string map {"RESULT tplh 5e-11" "RESULT tplh 5e-1x"} $good_log]
-} -returnCodes error -result {tplh is not a number: '5e-1x'}
-
-test results-5 {an ngspice error line fails a complete log} -body {
-    sizing::read_results "Error: measure  tphl  trig(TRIG) : out of interval\n$good_log"
-} -returnCodes error -match glob -result {ngspice: Error*}
-
-test results-6 {model library not loaded} -body {
-    sizing::read_results "Error opening osdi lib psp103.osdi\nLibrary psp103.osdi couldn't be loaded!\n$good_log"
-} -returnCodes error -match glob -result {ngspice: *}
+test results-2 {a run whose output stays low fails} -body {
+    sizing::read_run [dict create corner tt_1p20V_25C] [string map {"RESULT yhigh 1.2" "RESULT yhigh 0.3"} $good_log]
+} -returnCodes error -result {output did not settle high (0.3 V)}
 
 test settled-1 {low level just inside the margin} -body {
     sizing::check_settled [values ylow 0.0599] 1.2
@@ -171,36 +96,6 @@ test settled-3 {high level just past the margin} -body {
 test settled-4 {negative delay} -body {
     sizing::check_settled [values tphl -1e-12] 1.2
 } -returnCodes error -result {tphl is not positive}
-
-# LIBERTY
-test liberty-1 {value at an index point} -body {
-    sizing::liberty_value [sizing::liberty_cell $liberty cell_a] A cell_rise 0.0966 0.001
-} -result 0.03
-
-test liberty-2 {related pins kept apart} -body {
-    set groups [sizing::liberty_cell $liberty cell_a]
-    list [sizing::liberty_value $groups B cell_rise 0.0186 0.0234] [dict get $groups A capacitance]
-} -result {0.12 0.0029}
-
-test liberty-3 {slew just off an index point} -body {
-    sizing::liberty_value [sizing::liberty_cell $liberty cell_a] A cell_rise 0.0967 0.001
-} -returnCodes error -match glob -result {0.0967 is not an index point*}
-
-test liberty-4 {table with a missing row} -body {
-    sizing::liberty_value [sizing::liberty_cell $liberty cell_a] B cell_fall 0.0186 0.001
-} -returnCodes error -result {cell_fall for pin B has 1 rows, expected 2}
-
-test liberty-5 {missing table} -body {
-    sizing::liberty_value [sizing::liberty_cell $liberty cell_a] A cell_fall 0.0186 0.001
-} -returnCodes error -result {no cell_fall for pin A}
-
-test liberty-6 {missing cell} -body {
-    sizing::liberty_cell $liberty cell_c
-} -returnCodes error -result {Liberty cell cell_c not found}
-
-test liberty-7 {cell cut off before its end} -body {
-    sizing::liberty_cell [string range $liberty 0 [string first "    pin (A)" $liberty]] cell_a
-} -returnCodes error -result {Liberty cell cell_a is not closed}
 
 test within-1 {just inside the tolerance, above and below} -body {
     list [sizing::within 129.9 100 0.30] [sizing::within 70.1 100 0.30]
@@ -248,7 +143,7 @@ proc fake_ngspice {script} {
     set bin [file join $::scratch fakebin]
     file mkdir $bin
     set path [file join $bin ngspice]
-    sizing::write_text $path "#!/bin/sh\n$script\n"
+    spice::write_text $path "#!/bin/sh\n$script\n"
     file attributes $path -permissions 0755
     return $bin
 }
@@ -256,34 +151,25 @@ proc fake_ngspice {script} {
 proc fake_job {name} {
     set dir [file join $::scratch runs $name]
     file mkdir $dir
-    sizing::write_text [file join $dir deck.sp] "* $name\n"
+    spice::write_text [file join $dir deck.sp] "* $name\n"
     return [dict create name $name corner tt_1p20V_25C dir $dir]
 }
 
-test runner-1 {a crashed run stops the driver with its deck} -setup {
-    set savedpath $::env(PATH)
-    set ::env(PATH) [fake_ngspice "echo crashed; exit 3"]:$savedpath
-} -body {
-    sizing::run_all [list [fake_job crash]] 2
-} -cleanup {
-    set ::env(PATH) $savedpath
-} -returnCodes error -match glob -result {*runs/crash/deck.sp: ngspice failed*}
-
-test runner-2 {a missing measurement stops the driver with its deck} -setup {
+test runner-1 {a run that misses a measurement stops the bench with its deck} -setup {
     set savedpath $::env(PATH)
     set log [string map {"RESULT yhigh 1.2" "RESULT yhigh "} $good_log]
     set ::env(PATH) [fake_ngspice "printf '[string map {\n \\n} $log]'"]:$savedpath
 } -body {
-    sizing::run_all [list [fake_job missing]] 2
+    spice::run_all [list [fake_job missing]] 2 sizing::read_run
 } -cleanup {
     set ::env(PATH) $savedpath
 } -returnCodes error -match glob -result {*runs/missing/deck.sp: yhigh is not a number*}
 
-test runner-3 {complete runs give their values} -setup {
+test runner-2 {complete runs give their values} -setup {
     set savedpath $::env(PATH)
     set ::env(PATH) [fake_ngspice "printf '[string map {\n \\n} $good_log]'"]:$savedpath
 } -body {
-    set results [sizing::run_all [list [fake_job one] [fake_job two] [fake_job three]] 2]
+    set results [spice::run_all [list [fake_job one] [fake_job two] [fake_job three]] 2 sizing::read_run]
     list [lsort [dict keys $results]] [dict get $results two tplh]
 } -cleanup {
     set ::env(PATH) $savedpath

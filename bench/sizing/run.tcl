@@ -1,5 +1,9 @@
 #!/usr/bin/env tclsh
 
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. .. tools ngspice.tcl]
+source [file join $here .. .. char liberty.tcl]
+
 namespace eval sizing {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable runs [file join $root build sizing]
@@ -43,73 +47,13 @@ namespace eval sizing {
 
 # KIT
 proc sizing::kit_files {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
-    set files [dict create \
-        models    [file join $kit libs.tech ngspice models cornerMOSlv.lib] \
-        spiceinit [file join $kit libs.tech ngspice .spiceinit] \
-        stdcells  [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] \
-        liberty   [file join $kit libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]]
-    dict for {key path} $files {
-        if {![file readable $path]} {
-            error "kit file not found: $path"
-        }
-    }
-    return $files
-}
-
-proc sizing::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc sizing::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    return [dict create \
+        models   [spice::models] \
+        stdcells [spice::kit_file libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] \
+        liberty  [spice::kit_file libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]]
 }
 
 # NETLISTS
-proc sizing::read_subckt {text name} {
-    set lines {}
-    set inside 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {!$inside} {
-            if {$first eq ".subckt" && [lindex $words 1] eq $name} {
-                set inside 1
-                lappend lines $line
-            }
-            continue
-        }
-        if {[string match +* $first]} {
-            error "continuation lines are not handled in $name"
-        }
-        lappend lines $line
-        if {$first eq ".ends"} {
-            return $lines
-        }
-    }
-    if {$inside} {
-        error "subcircuit $name has no .ends"
-    }
-    error "subcircuit $name not found"
-}
-
-proc sizing::subckt_pins {lines} {
-    set pins {}
-    foreach word [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 2 end] {
-        if {[string first = $word] >= 0} break
-        lappend pins $word
-    }
-    return $pins
-}
-
 proc sizing::to_um {value unit} {
     switch -- [string tolower $unit] {
         u {return $value}
@@ -172,28 +116,12 @@ proc sizing::check_fingers {wn wp} {
     }
 }
 
-proc sizing::instance {name subckt pins nets} {
-    set ordered {}
-    foreach pin $pins {
-        set key [string toupper $pin]
-        if {![dict exists $nets $key]} {
-            error "no net for pin $pin of $subckt"
-        }
-        lappend ordered [dict get $nets $key]
-    }
-    return "X$name [join $ordered] $subckt"
-}
-
-proc sizing::number {value} {
-    return [format %.6g $value]
-}
-
 # DECKS
 proc sizing::measure_cards {vdd start} {
     variable measures
-    set half [number [expr {$vdd / 2}]]
-    set low [number [expr {0.2 * $vdd}]]
-    set high [number [expr {0.8 * $vdd}]]
+    set half [spice::number [expr {$vdd / 2}]]
+    set low [spice::number [expr {0.2 * $vdd}]]
+    set high [spice::number [expr {0.8 * $vdd}]]
     set cards [list \
         "meas tran tphl trig v(a) val=$half rise=1 targ v(y) val=$half fall=1" \
         "meas tran tplh trig v(a) val=$half fall=1 targ v(y) val=$half rise=1" \
@@ -201,10 +129,10 @@ proc sizing::measure_cards {vdd start} {
         "meas tran trise trig v(y) val=$low rise=1 targ v(y) val=$high rise=1" \
         "meas tran slew_in_rise trig v(a) val=$low rise=1 targ v(a) val=$high rise=1" \
         "meas tran slew_in_fall trig v(a) val=$high fall=1 targ v(a) val=$low fall=1" \
-        "meas tran qrise integ i(vcin) from=[number $start] to=[number [expr {3 * $start}]]" \
-        "meas tran qfall integ i(vcin) from=[number [expr {3 * $start}]] to=[number [expr {5 * $start}]]" \
-        "meas tran ylow find v(y) at=[number [expr {2.9 * $start}]]" \
-        "meas tran yhigh find v(y) at=[number [expr {4.9 * $start}]]"]
+        "meas tran qrise integ i(vcin) from=[spice::number $start] to=[spice::number [expr {3 * $start}]]" \
+        "meas tran qfall integ i(vcin) from=[spice::number [expr {3 * $start}]] to=[spice::number [expr {5 * $start}]]" \
+        "meas tran ylow find v(y) at=[spice::number [expr {2.9 * $start}]]" \
+        "meas tran yhigh find v(y) at=[spice::number [expr {4.9 * $start}]]"]
     foreach name $measures {
         lappend cards "echo \"RESULT $name \$&$name\""
     }
@@ -226,7 +154,7 @@ proc sizing::deck {job files} {
     set pin [dict get $job pin]
     set subckt [dict get $job subckt]
     set name [lindex [regexp -all -inline {\S+} [lindex $subckt 0]] 1]
-    set pins [subckt_pins $subckt]
+    set pins [spice::subckt_pins $subckt]
     set driver [dict get $job driver]
 
     set text [list "* [dict get $job name]" \
@@ -238,7 +166,7 @@ proc sizing::deck {job files} {
     }
 
     # SUPPLY AND STIMULUS
-    lappend text "VDD vdd 0 [number $vdd]"
+    lappend text "VDD vdd 0 [spice::number $vdd]"
     if {[dict get $job kind] eq "liberty"} {
         set rise [expr {$check_slew * 1e-9 / 0.6}]   ;# 20 to 80 % of a linear ramp
         set source a
@@ -248,12 +176,12 @@ proc sizing::deck {job files} {
     }
     set points [list 0 0 $start 0 [expr {$start + $rise}] $vdd \
         [expr {3 * $start}] $vdd [expr {3 * $start + $rise}] 0]
-    lappend text "VIN $source 0 PWL([join [lmap value $points {number $value}]])"
+    lappend text "VIN $source 0 PWL([join [lmap value $points {spice::number $value}]])"
     if {$source eq "in"} {
         set driver_name [lindex [regexp -all -inline {\S+} [lindex $driver 0]] 1]
-        set driver_pins [subckt_pins $driver]
-        lappend text [instance SHAPE $driver_name $driver_pins {A in Y shaped VDD vdd VSS 0}]
-        lappend text [instance DRIVE $driver_name $driver_pins {A shaped Y a VDD vdd VSS 0}]
+        set driver_pins [spice::subckt_pins $driver]
+        lappend text [spice::instance SHAPE $driver_name $driver_pins {A in Y shaped VDD vdd VSS 0}]
+        lappend text [spice::instance DRIVE $driver_name $driver_pins {A shaped Y a VDD vdd VSS 0}]
     }
     lappend text "VCIN a a_dut 0"
 
@@ -263,14 +191,14 @@ proc sizing::deck {job files} {
         dict set nets $input vdd
     }
     dict set nets $pin a_dut
-    lappend text [instance DUT $name $pins $nets]
+    lappend text [spice::instance DUT $name $pins $nets]
 
     # Three more copies on the driver give the cell a fan-out-of-four input edge.
     if {$source eq "in" && [dict get $job edge] eq "fo4"} {
         for {set index 1} {$index <= 3} {incr index} {
             dict set nets $pin a
             dict set nets [dict get $cell output] side$index
-            lappend text [instance SIDE$index $name $pins $nets]
+            lappend text [spice::instance SIDE$index $name $pins $nets]
         }
         dict set nets $pin a_dut
         dict set nets [dict get $cell output] y
@@ -282,14 +210,14 @@ proc sizing::deck {job files} {
             for {set index 1} {$index <= 4} {incr index} {
                 dict set nets $pin y
                 dict set nets [dict get $cell output] load$index
-                lappend text [instance LOAD$index $name $pins $nets]
+                lappend text [spice::instance LOAD$index $name $pins $nets]
             }
         }
         c5f {
-            lappend text "CLOAD y 0 [number $fixed_load]"
+            lappend text "CLOAD y 0 [spice::number $fixed_load]"
         }
         liberty {
-            lappend text "CLOAD y 0 [number [expr {$check_load * 1e-12}]]"
+            lappend text "CLOAD y 0 [spice::number [expr {$check_load * 1e-12}]]"
         }
         default {
             error "unknown load [dict get $job load]"
@@ -297,34 +225,20 @@ proc sizing::deck {job files} {
     }
 
     # ANALYSIS
-    set step [number [expr {$start / 1000}]]
+    set step [spice::number [expr {$start / 1000}]]
     lappend text "" .control "set num_threads=1" \
-        "tran $step [number [expr {5 * $start}]] 0 $step"
+        "tran $step [spice::number [expr {5 * $start}]] 0 $step"
     lappend text {*}[measure_cards $vdd $start]
     lappend text .endc .end
     return "[join $text \n]\n"
 }
 
 # RESULTS
-proc sizing::read_results {log} {
+proc sizing::read_run {job output} {
     variable measures
-    set values [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^Error} $line] || [regexp {couldn't be loaded} $line]} {
-            error "ngspice: $line"
-        }
-        if {[regexp {^RESULT (\S+)\s*(.*)$} $line -> name value]} {
-            dict set values $name [string trim $value]
-        }
-    }
-    foreach name $measures {
-        if {![dict exists $values $name]} {
-            error "no $name in the log"
-        }
-        if {![string is double -strict [dict get $values $name]]} {
-            error "$name is not a number: '[dict get $values $name]'"
-        }
-    }
+    variable corners
+    set values [spice::read_results $output $measures]
+    check_settled $values [dict get $corners [dict get $job corner] vdd]
     return $values
 }
 
@@ -344,97 +258,6 @@ proc sizing::check_settled {values vdd} {
     }
 }
 
-# LIBERTY
-proc sizing::liberty_cell {text cell} {
-    set groups {}
-    set stack {}
-    set related ""
-    set inside 0
-    set collected ""
-    foreach line [split $text \n] {
-        if {!$inside} {
-            if {[regexp {^\s*cell\s*\(\s*"?([^")]*)"?\s*\)\s*\{} $line -> name] && $name eq $cell} {
-                set inside 1
-                set stack [list cell]
-            }
-            continue
-        }
-        if {[regexp {^\s*(\w+)\s*\(([^)]*)\)\s*\{} $line -> group argument]} {
-            lappend stack $group
-            if {$group eq "timing"} {
-                set related ""
-            }
-            if {$group eq "pin"} {
-                set pin [string trim $argument {" }]
-            }
-            set collected ""
-            continue
-        }
-        if {[regexp {^\s*\}} $line]} {
-            set group [lindex $stack end]
-            set stack [lrange $stack 0 end-1]
-            if {[lindex $stack end] eq "timing" && $related ne ""} {
-                dict set groups $related $group $collected
-            }
-            if {$group eq "cell"} {
-                return $groups
-            }
-            continue
-        }
-        if {[regexp {related_pin\s*:\s*"?(\w+)"?\s*;} $line -> name]} {
-            set related $name
-        }
-        if {[lindex $stack end] eq "pin" && [regexp {^\s*capacitance\s*:\s*([0-9.eE+-]+)\s*;} $line -> value]} {
-            dict set groups $pin capacitance $value
-        }
-        append collected $line \n
-    }
-    if {$inside} {
-        error "Liberty cell $cell is not closed"
-    }
-    error "Liberty cell $cell not found"
-}
-
-proc sizing::liberty_value {groups pin table slew load} {
-    if {![dict exists $groups $pin $table]} {
-        error "no $table for pin $pin"
-    }
-    set body [string map {\\ " "} [dict get $groups $pin $table]]
-    if {![regexp {index_1\s*\(\s*"([^"]*)"} $body -> first]
-            || ![regexp {index_2\s*\(\s*"([^"]*)"} $body -> second]
-            || ![regexp {values\s*\((.*)\)\s*;} $body -> rows]} {
-        error "garbled $table for pin $pin"
-    }
-    set first [split [string map {" " ""} $first] ,]
-    set second [split [string map {" " ""} $second] ,]
-    set rows [regexp -all -inline {"[^"]*"} $rows]
-    if {[llength $rows] != [llength $first]} {
-        error "$table for pin $pin has [llength $rows] rows, expected [llength $first]"
-    }
-    set row [index_of $first $slew]
-    set column [index_of $second $load]
-    set values [split [string map {" " "" \" ""} [lindex $rows $row]] ,]
-    if {[llength $values] != [llength $second]} {
-        error "$table for pin $pin has a row of [llength $values] values, expected [llength $second]"
-    }
-    set value [lindex $values $column]
-    if {![string is double -strict $value]} {
-        error "$table for pin $pin holds '$value'"
-    }
-    return $value
-}
-
-proc sizing::index_of {points value} {
-    set index 0
-    foreach point $points {
-        if {[string is double -strict $point] && abs($point - $value) <= 1e-9} {
-            return $index
-        }
-        incr index
-    }
-    error "$value is not an index point of {$points}"
-}
-
 # JOBS
 proc sizing::jobs {files edge} {
     variable root
@@ -445,12 +268,12 @@ proc sizing::jobs {files edge} {
     variable loads
     variable check_corner
 
-    set stdcells [read_text [dict get $files stdcells]]
-    set driver [read_subckt $stdcells sg13g2_inv_1]
+    set stdcells [spice::read_text [dict get $files stdcells]]
+    set driver [spice::read_subckt $stdcells sg13g2_inv_1]
     set jobs {}
     dict for {cell info} $cells {
         set kit [dict get $info kit]
-        set schematic [read_subckt [read_text [file join $root cdl $cell.cdl]] $cell]
+        set schematic [spice::read_subckt [spice::read_text [file join $root cdl $cell.cdl]] $cell]
         lassign [cdl_widths $schematic] wn wp
 
         set variants [list [list cdl $wn $wp [resize $schematic $wn $wp]]]
@@ -461,7 +284,7 @@ proc sizing::jobs {files edge} {
             lappend variants [list [format n%03d_p%03d [expr {round($n * 100)}] [expr {round($p * 100)}]] \
                 $n $p [resize $schematic $n $p]]
         }
-        set kit_subckt [read_subckt $stdcells $kit]
+        set kit_subckt [spice::read_subckt $stdcells $kit]
         lassign [cdl_widths $kit_subckt] kit_wn kit_wp
         lappend variants [list kit $kit_wn $kit_wp $kit_subckt]
 
@@ -488,88 +311,7 @@ proc sizing::jobs {files edge} {
 }
 
 proc sizing::prepare {job files} {
-    set dir [dict get $job dir]
-    file delete -force $dir
-    file mkdir $dir
-    file copy [dict get $files spiceinit] [file join $dir .spiceinit]
-    write_text [file join $dir deck.sp] [deck $job $files]
-}
-
-# RUNNER
-proc sizing::launch {job} {
-    variable active
-    set here [pwd]
-    cd [dict get $job dir]
-    try {
-        set channel [open {|ngspice -b deck.sp 2>@1} r]
-    } finally {
-        cd $here
-    }
-    fconfigure $channel -blocking 0
-    set active($channel) [list $job ""]
-    fileevent $channel readable [list ::sizing::collect $channel]
-}
-
-proc sizing::collect {channel} {
-    variable active
-    variable finished
-    variable wake
-    lassign $active($channel) job output
-    append output [read $channel]
-    if {![eof $channel]} {
-        set active($channel) [list $job $output]
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status ""
-    if {[catch {close $channel} message]} {
-        set status "ngspice failed: $message"
-    }
-    write_text [file join [dict get $job dir] ngspice.log] $output
-    unset active($channel)
-    lappend finished [list $job $status $output]
-    set wake 1
-}
-
-proc sizing::run_all {jobs limit} {
-    variable active
-    variable finished
-    variable corners
-    array unset active
-    set finished {}
-    set results {}
-    set failure ""
-    set pending $jobs
-    while {[llength $pending] || [array size active]} {
-        while {$failure eq "" && [llength $pending] && [array size active] < $limit} {
-            launch [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-        }
-        if {$failure ne "" && ![array size active]} break
-        vwait ::sizing::wake
-        foreach item $finished {
-            lassign $item job status output
-            set deck [file join [dict get $job dir] deck.sp]
-            set vdd [dict get $corners [dict get $job corner] vdd]
-            if {$status eq "" && [catch {
-                set values [read_results $output]
-                check_settled $values $vdd
-            } message]} {
-                set status $message
-            }
-            if {$status ne "" && $failure eq ""} {
-                set failure "$deck: $status"
-            }
-            if {$status eq ""} {
-                dict set results [dict get $job name] $values
-            }
-        }
-        set finished {}
-    }
-    if {$failure ne ""} {
-        error $failure
-    }
-    return $results
+    spice::prepare [dict get $job dir] [deck $job $files]
 }
 
 # REPORT
@@ -636,37 +378,35 @@ proc sizing::cross_check {jobs results files style} {
     variable check_tolerance
     variable corners
     variable cells
-    set text [read_text [dict get $files liberty]]
+    set library [liberty::parse [spice::read_text [dict get $files liberty]]]
     set rows {}
     set outside 0
     foreach job $jobs {
         if {[dict get $job kind] ne "liberty"} continue
         set kit [dict get $cells [dict get $job cell] kit]
-        set groups [liberty_cell $text $kit]
+        set cell [liberty::cell $library $kit]
         set values [dict get $results [dict get $job name]]
         set pin [dict get $job pin]
         foreach {table measure} {cell_rise tplh cell_fall tphl rise_transition trise fall_transition tfall} {
-            set library [expr {[liberty_value $groups $pin $table $check_slew $check_load] * 1e-9}]
+            set table_value [liberty::value [liberty::table [liberty::timing $cell Y $pin] $table] $check_slew $check_load]
+            set reference [expr {$table_value * 1e-9}]
             set simulated [dict get $values $measure]
             set status within
-            if {![within $simulated $library $check_tolerance]} {
+            if {![within $simulated $reference $check_tolerance]} {
                 incr outside
                 set status outside
             }
-            lappend rows [list $kit "$table ps" [ps $simulated] [ps $library] \
-                [format %+.0f%% [expr {100 * ($simulated - $library) / $library}]] $status]
+            lappend rows [list $kit "$table ps" [ps $simulated] [ps $reference] \
+                [format %+.0f%% [expr {100 * ($simulated - $reference) / $reference}]] $status]
         }
 
         # Input charge over the whole swing includes the Miller charge, so it is shown but not gated.
-        if {![dict exists $groups $pin capacitance]} {
-            error "no capacitance for pin $pin of $kit"
-        }
         set vdd [dict get $corners [dict get $job corner] vdd]
         set cin [expr {([dict get $values qrise] - [dict get $values qfall]) / (2 * $vdd)}]
-        set library [expr {[dict get $groups $pin capacitance] * 1e-12}]
+        set reference [expr {[liberty::attribute [liberty::child $cell pin $pin] capacitance] * 1e-12}]
         lappend rows [list $kit "capacitance fF" [format %.2f [expr {$cin * 1e15}]] \
-            [format %.2f [expr {$library * 1e15}]] \
-            [format %+.0f%% [expr {100 * ($cin - $library) / $library}]] "not gated"]
+            [format %.2f [expr {$reference * 1e15}]] \
+            [format %+.0f%% [expr {100 * ($cin - $reference) / $reference}]] "not gated"]
     }
 
     set title [format "Liberty cross-check at input slew %.1f ps, load %.1f fF" \
@@ -722,7 +462,6 @@ proc sizing::main {arguments} {
     }
 
     set files [kit_files]
-    set ::env(PDK) ihp-sg13g2
     set ::env(OMP_NUM_THREADS) 1
 
     set jobs [jobs $files $edge]
@@ -730,7 +469,7 @@ proc sizing::main {arguments} {
     foreach job $jobs {
         prepare $job $files
     }
-    set results [run_all $jobs $limit]
+    set results [spice::run_all $jobs $limit sizing::read_run]
 
     puts "[llength $jobs] ngspice runs in [file join $runs edge_$edge], $edge input edge"
     puts [table $jobs $results $style]

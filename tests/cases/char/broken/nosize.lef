@@ -1,0 +1,3 @@
+MACRO ideal_inv
+  CLASS CORE ;
+END ideal_inv

@@ -1,0 +1,195 @@
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] .. char liberty.tcl]
+
+# FIXTURES
+set text {library (test) {
+  cell (cell_a) {
+    pin (Y) {
+      timing () {
+        related_pin : "A";
+        cell_rise (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.01, 0.02", \
+            "0.03, 0.04" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        cell_rise (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.11, 0.12", \
+            "0.13, 0.14" \
+          );
+        }
+        cell_fall (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.21, 0.22" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      capacitance : 0.0029;
+      rise_capacitance : 0.0031;
+    }
+  }
+  cell (cell_b) {
+  }
+}
+}
+
+proc rows {count columns base} {
+    set rows {}
+    for {set row 0} {$row < $count} {incr row} {
+        set values {}
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend values [expr {$base + $row * 0.1 + $column * 0.01}]
+        }
+        lappend rows $values
+    }
+    return $rows
+}
+
+set slews {0.0186 0.0966 0.3294}
+set loads {0.001 0.006}
+set timing [dict create related A type combinational sense negative_unate \
+    cell_rise [rows 3 2 1] cell_fall [rows 3 2 2] rise_transition [rows 3 2 3] fall_transition [rows 3 2 4]]
+set power [dict create related A rise_power [rows 3 2 5] fall_power [rows 3 2 -6]]
+set data [dict create name epochsync_typ_1p20V_25C vdd 1.2 temp 25 slews $slews loads $loads cells [list \
+    [dict create name test_inv kind combinational area 9.6768 leakage {!A 37.5 A 54.25} pins [list \
+        [dict create name A direction input capacitance 0.0037 rise_capacitance 0.0038 fall_capacitance 0.0036] \
+        [dict create name Y direction output function "!A" timing [list $timing] power [list $power]]]] \
+    [dict create name test_tap kind tap area 2.4192 leakage {} pins {}]]]
+
+# READER
+test read-1 {value at an index point} -body {
+    liberty::value [liberty::table [liberty::timing [liberty::cell [liberty::parse $text] cell_a] Y A] cell_rise] 0.0966 0.001
+} -result 0.03
+
+test read-2 {related pins kept apart} -body {
+    set cell [liberty::cell [liberty::parse $text] cell_a]
+    list [liberty::value [liberty::table [liberty::timing $cell Y B] cell_rise] 0.0186 0.0234] \
+        [liberty::attribute [liberty::child $cell pin A] capacitance]
+} -result {0.12 0.0029}
+
+test read-3 {slew just off an index point} -body {
+    liberty::value [liberty::table [liberty::timing [liberty::cell [liberty::parse $text] cell_a] Y A] cell_rise] 0.0967 0.001
+} -returnCodes error -match glob -result {0.0967 is not an index point*}
+
+test read-3a {an index point is matched within 1e-9 ns, and not just past it} -body {
+    set table [liberty::table [liberty::timing [liberty::cell [liberty::parse $text] cell_a] Y A] cell_rise]
+    list [liberty::value $table 0.0966000009 0.001] [catch {liberty::value $table 0.0966000011 0.001}]
+} -result {0.03 1}
+
+test read-4 {table with a missing row} -body {
+    liberty::table [liberty::timing [liberty::cell [liberty::parse $text] cell_a] Y B] cell_fall
+} -returnCodes error -result {cell_fall has 1 rows, expected 2}
+
+test read-5 {missing table} -body {
+    liberty::table [liberty::timing [liberty::cell [liberty::parse $text] cell_a] Y A] cell_fall
+} -returnCodes error -result {no cell_fall in timing}
+
+test read-6 {missing cell} -body {
+    liberty::cell [liberty::parse $text] cell_c
+} -returnCodes error -result {Liberty cell cell_c not found}
+
+test read-7 {cell cut off before its end} -body {
+    liberty::parse [string range $text 0 [string first "    pin (A)" $text]]
+} -returnCodes error -match glob -result {Liberty: group * is not closed}
+
+test read-8 {missing timing group} -body {
+    liberty::timing [liberty::cell [liberty::parse $text] cell_a] Y C
+} -returnCodes error -result {no timing from C to Y in cell cell_a}
+
+test read-9 {attribute without its semicolon} -body {
+    liberty::parse [string map {"capacitance : 0.0029;" "capacitance : 0.0029"} $text]
+} -returnCodes error -match glob -result {Liberty: expected ';'*}
+
+test read-10 {garbled number in a table} -body {
+    liberty::table [liberty::timing [liberty::cell [liberty::parse [string map {0.03, 0.0x,} $text]] cell_a] Y A] cell_rise
+} -returnCodes error -result {a row of cell_rise holds '0.0x'}
+
+test read-11 {empty file} -body {
+    liberty::parse ""
+} -returnCodes error -result {Liberty: the file holds no library group}
+
+test read-12 {text after the library} -body {
+    liberty::parse "$text\ncell (stray) \{\n\}\n"
+} -returnCodes error -result {Liberty: text after the end of the library group}
+
+# WRITER
+test write-1 {first line names the make target} -body {
+    lindex [split [liberty::write $data] \n] 0
+} -match glob -result {/\* Written by make lib (char/characterise.tcl)*}
+
+test write-2 {every table written is read back at every index point} -body {
+    set cell [liberty::cell [liberty::parse [liberty::write $data]] test_inv]
+    set timing_group [liberty::timing $cell Y A combinational]
+    set power_group [liberty::internal_power $cell Y A]
+    set wrong {}
+    foreach {group source} [list $timing_group $timing $power_group $power] {
+        foreach name [dict keys $source] {
+            if {$name in {related type sense}} continue
+            set table [liberty::table $group $name]
+            set row 0
+            foreach slew $slews {
+                set column 0
+                foreach load $loads {
+                    set expected [lindex [dict get $source $name] $row $column]
+                    if {abs([liberty::value $table $slew $load] - $expected) > 1e-6 * abs($expected)} {
+                        lappend wrong "$name $row $column"
+                    }
+                    incr column
+                }
+                incr row
+            }
+        }
+    }
+    list $wrong [liberty::attribute $timing_group timing_sense] [liberty::attribute $timing_group related_pin]
+} -result {{} negative_unate A}
+
+test write-3 {header, pins, leakage and capacitance read back} -body {
+    set library [liberty::parse [liberty::write $data]]
+    set cell [liberty::cell $library test_inv]
+    set leakage [lmap group [liberty::children $cell leakage_power] {
+        list [liberty::attribute $group when] [liberty::attribute $group value]}]
+    list [lindex [dict get $library args] 0] [liberty::attribute $library nom_voltage] \
+        [liberty::attribute $library nom_temperature] [liberty::attribute $library slew_lower_threshold_pct_rise] \
+        [liberty::attribute $library slew_upper_threshold_pct_fall] [liberty::attribute $library input_threshold_pct_rise] \
+        [liberty::attribute $cell area] [liberty::attribute $cell cell_leakage_power] $leakage \
+        [liberty::attribute [liberty::child $cell pin A] fall_capacitance] \
+        [liberty::attribute [liberty::child $cell pin Y] function] \
+        [liberty::attribute [liberty::child $cell pin Y] max_capacitance] \
+        [liberty::attribute [liberty::child $cell pin A] max_transition]
+} -result {epochsync_typ_1p20V_25C 1.2 25 20 80 50 9.6768 45.875 {{!A 37.5} {A 54.25}} 0.0036 !A 0.006 0.3294}
+
+test write-4 {the driver waveform is a straight ramp, whose full swing is the slew over 0.6} -body {
+    set table [liberty::table [liberty::parse [liberty::write $data]] normalized_driver_waveform]
+    list [dict get $table index_2] [liberty::value $table 0.3294 0.5] [liberty::value $table 0.3294 1]
+} -result {{0 0.5 1} 0.2745 0.549}
+
+test write-5 {a cell with no arcs has area and supplies only} -body {
+    set cell [liberty::cell [liberty::parse [liberty::write $data]] test_tap]
+    list [liberty::attribute $cell area] [lmap group [dict get $cell groups] {
+        list [dict get $group type] [dict get $group args]}] [liberty::has_attribute $cell cell_leakage_power] \
+        [liberty::attribute $cell dont_use]
+} -result {2.4192 {{pg_pin VDD} {pg_pin VSS}} 0 true}
+
+test write-6 {a table with a missing value cannot be read back} -body {
+    set broken [dict replace $timing cell_rise [lreplace [dict get $timing cell_rise] 1 1 {1.1}]]
+    set short [dict replace $data cells [list [dict replace [lindex [dict get $data cells] 0] pins [list \
+        [lindex [dict get [lindex [dict get $data cells] 0] pins] 0] \
+        [dict create name Y direction output function "!A" timing [list $broken] power [list $power]]]]]]
+    liberty::table [liberty::timing [liberty::cell [liberty::parse [liberty::write $short]] test_inv] Y A] cell_rise
+} -returnCodes error -result {cell_rise has a row of 1 values, expected 2}
+
+cleanupTests

@@ -5,3 +5,7 @@ A known miss is a test case that fails today. It stays in its test file under th
 ## hardening.test
 
 There are no known misses. Each fault layout in tests/cases/hardening fails the rule it was made for, and the three real cells pass.
+
+## char.test, liberty.test, verilog.test, compare.test and ngspice.test
+
+There are no known misses. The switch-level cells of tests/cases/char/ideal meet their hand figures within the tolerances that doc/characterisation.md gives.

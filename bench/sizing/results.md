@@ -38,7 +38,7 @@ The schematics are written with M cards, but the kit models are subcircuits, so 
 
 ## Running it
 
-The driver needs PDK_ROOT and ngspice (45 was used). It sets PDK=ihp-sg13g2 itself, copies the kit's .spiceinit into every run folder and runs one thread per ngspice run, with up to `nproc` runs in parallel. Run folders are build/sizing/edge_fo4/NAME and build/sizing/edge_light/NAME, each with its deck.sp and ngspice.log. A failed run, an ngspice error line, a missing measurement or an output that does not settle stops the driver with the deck's path. The driver exits with 1 when a gated Liberty figure is more than 30 % off.
+The driver needs PDK_ROOT and ngspice (45 was used). It runs on the worker pool of tools/ngspice.tcl, which writes into every run folder a .spiceinit that loads the kit's OSDI models by absolute path, and runs one thread per ngspice run, with up to `nproc` runs in parallel. After the pool was moved there, the fo4 run was repeated and gave the same tables and cross-check. Run folders are build/sizing/edge_fo4/NAME and build/sizing/edge_light/NAME, each with its deck.sp and ngspice.log. A failed run, an ngspice error line, a missing measurement or an output that does not settle stops the driver with the deck's path. The driver exits with 1 when a gated Liberty figure is more than 30 % off.
 
 ```
 tclsh bench/sizing/run.tcl                    # fo4 edge, plain-text tables
