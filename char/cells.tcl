@@ -51,9 +51,16 @@ proc cells::pins {cell direction} {
 }
 
 # FUNCTIONS
+# Operands side by side (Liberty's implicit AND) are refused, so the table spells out every &
 proc cells::evaluate {function values} {
     set expression ""
+    set previous ""
     foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|()01]|\S} $function] {
+        set operand [regexp {^([A-Za-z_]|[01()!]$)} $token]
+        if {$operand && [regexp {^([A-Za-z_]|[01)]$)} $previous] && $token ne ")"} {
+            error "function '$function' has operands side by side; write & between them"
+        }
+        set previous $token
         if {[regexp {^[A-Za-z_]} $token]} {
             if {![dict exists $values $token]} {
                 error "function '$function' uses $token, which has no value"

@@ -10,7 +10,7 @@ namespace eval char {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # GRID
-    # Slews (20 to 80 %, ns) and loads (pF). The first two of each are points of the
+    # Slews (20 to 80 %, ns) and loads (pF). All but the 6 fF load are points of the
     # kit's own tables, so our cells can be set beside sg13g2_inv_1 at the same point.
     variable slews {0.0186 0.0966 0.3294 0.6408 1.263}
     variable loads {0.001 0.006 0.0234 0.0648 0.18}
@@ -40,13 +40,13 @@ proc char::read_corners {path} {
     set current {}
     foreach line [split [spice::read_text $path] \n] {
         incr number
-        set text [string trim [regsub {#.*$} $line ""]]
+        set text [string trim [strip_comment $line]]
         if {$text eq ""} continue
         if {[string match {\[*} $text]} {
             if {$inside} {
                 set corners [add_corner $corners $current $path]
             }
-            set inside [expr {$text eq {[[corner]]}}]
+            set inside [regexp {^\[\[\s*corner\s*\]\]$} $text]
             set current [dict create]
             continue
         }
@@ -54,7 +54,12 @@ proc char::read_corners {path} {
         if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $text -> key value]} {
             error "$path line $number cannot be read: '$text'"
         }
-        dict set current $key [string trim $value {"}]
+        if {[regexp {^"([^"]*)"$} $value -> quoted]} {
+            set value $quoted
+        } elseif {[string first \" $value] >= 0} {
+            error "$path line $number cannot be read: '$text'"
+        }
+        dict set current $key $value
     }
     if {$inside} {
         set corners [add_corner $corners $current $path]
@@ -65,6 +70,21 @@ proc char::read_corners {path} {
     return $corners
 }
 
+# A # starts a comment only outside a quoted string
+proc char::strip_comment {line} {
+    set quoted 0
+    set index 0
+    foreach character [split $line ""] {
+        if {$character eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {$character eq "#" && !$quoted} {
+            return [string range $line 0 [expr {$index - 1}]]
+        }
+        incr index
+    }
+    return $line
+}
+
 proc char::add_corner {corners corner path} {
     variable process_sections
     foreach key {name process vdd temp} {
@@ -73,6 +93,9 @@ proc char::add_corner {corners corner path} {
         }
     }
     set name [dict get $corner name]
+    if {[dict exists $corners $name]} {
+        error "corner $name is given twice in $path"
+    }
     if {![dict exists $process_sections [dict get $corner process]]} {
         error "corner $name has an unknown process '[dict get $corner process]'"
     }
@@ -198,15 +221,13 @@ proc char::arc_deck {name subckt corner arc state netlist} {
                     lappend lines "meas tran slew${index}_$tag trig v($out) val=$high fall=1 targ v($out) val=$low fall=1"
                 }
             }
-            lappend lines "meas tran leak0_$tag find i(vvdd) at=[spice::number $start]"
             foreach index {1 2} from [list $start $t2] to [list $t2 $stop] {
                 set from [spice::number $from]
                 set to [spice::number $to]
                 lappend lines "meas tran supply${index}_$tag integ i(vvdd) from=$from to=$to" \
                     "meas tran load${index}_$tag integ i(vload) from=$from to=$to" \
                     "meas tran input${index}_$tag integ i(vin) from=$from to=$to" \
-                    "meas tran level${index}_$tag find v($out) at=$to" \
-                    "meas tran leak${index}_$tag find i(vvdd) at=$to"
+                    "meas tran level${index}_$tag find v($out) at=$to"
             }
             foreach measure [arc_measures] {
                 lappend lines "echo \"RESULT ${measure}_$tag \$&${measure}_$tag\""
@@ -221,7 +242,7 @@ proc char::arc_deck {name subckt corner arc state netlist} {
 }
 
 proc char::arc_measures {} {
-    return {delay1 delay2 slew1 slew2 supply1 supply2 load1 load2 input1 input2 level1 level2 leak0 leak1 leak2}
+    return {delay1 delay2 slew1 slew2 supply1 supply2 load1 load2 input1 input2 level1 level2}
 }
 
 proc char::arc_names {} {
@@ -280,9 +301,15 @@ proc char::jobs {cell_names corners netlists runs} {
             error "extracted netlist not found: $netlist (run make extract)"
         }
         set subckt [spice::read_subckt [spice::read_text $netlist] $name]
-        foreach pin [concat [dict keys [dict get $cell pins]] VDD VSS] {
+        set expected [concat [dict keys [dict get $cell pins]] VDD VSS]
+        foreach pin $expected {
             if {$pin ni [spice::subckt_pins $subckt]} {
                 error "$netlist has no port $pin"
+            }
+        }
+        foreach port [spice::subckt_pins $subckt] {
+            if {$port ni $expected} {
+                error "port $port of $netlist is not a pin of the cell table, VDD or VSS"
             }
         }
         dict for {corner_name corner} $corners {
@@ -339,8 +366,9 @@ proc char::check_levels {job values} {
     }
 }
 
-# Tables as Liberty wants them, in ns and pJ, for one arc and side state
-proc char::arc_tables {job values} {
+# Tables as Liberty wants them, in ns and pJ, for one arc and side state. leakage
+# gives the supply power (W) of the states before and after the related pin rises.
+proc char::arc_tables {job values leakage} {
     variable slews
     variable loads
     set vdd [dict get $job vdd]
@@ -358,13 +386,14 @@ proc char::arc_tables {job values} {
                 set edge [expr {$output_rises ? "rise" : "fall"}]
                 set energy [expr {-$vdd * [dict get $values supply${index}_$tag]}]
 
-                # Leakage of the old state up to the input's midpoint, of the new one after it
-                set before [expr {-$vdd * [dict get $values leak[expr {$index - 1}]_$tag]}]
-                set after [expr {-$vdd * [dict get $values leak${index}_$tag]}]
+                # Leakage of the old state up to the input's midpoint, of the new one after it.
+                # The rates come from the operating point, because the supply current at the end
+                # of a window still charges inner nodes (some 30 nW in the nand2 stack).
+                lassign [expr {$index == 1 ? $leakage : [lreverse $leakage]}] before after
                 set internal [expr {$energy - $before * $ramp / 2 - $after * ($span - $ramp / 2)}]
 
                 # The load's charge is integrated on the same time points as the supply's, so
-                # their errors cancel. It is some 90 times the cell's own at the largest load.
+                # their errors cancel. At 180 fF it is 30 to 90 times the cell's own energy.
                 if {$output_rises} {
                     set internal [expr {$internal - $vdd * [dict get $values load${index}_$tag]}]
                 }
@@ -378,6 +407,23 @@ proc char::arc_tables {job values} {
         }
     }
     return $tables
+}
+
+# Leakage power (W) of an arc's states with the related pin low and high
+proc char::arc_leakage {cell job watts} {
+    set related [dict get $job arc related]
+    set powers {}
+    foreach level {0 1} {
+        set state [dict create]
+        foreach input [cells::pins $cell input] {
+            dict set state $input [expr {$input eq $related ? $level : [dict get $job state $input]}]
+        }
+        if {![dict exists $watts $state]} {
+            error "no leakage for state [when $state] of [dict get $job cell]"
+        }
+        lappend powers [dict get $watts $state]
+    }
+    return $powers
 }
 
 # Input charge of the related pin over each window, as rise and fall capacitance in pF
@@ -442,12 +488,14 @@ proc char::library {cell_names corner_name corner jobs results lefs} {
             }
         }
 
+        set watts [dict create]
         if {$leakage_job ne ""} {
             set values [dict get $results [dict get $leakage_job name]]
             set index 0
             foreach state [dict get $leakage_job states] {
-                set power [expr {-[dict get $corner vdd] * [dict get $values current$index] * 1e12}]
-                dict lappend entry leakage [when $state] $power
+                set power [expr {-[dict get $corner vdd] * [dict get $values current$index]}]
+                dict set watts $state $power
+                dict lappend entry leakage [when $state] [expr {$power * 1e12}]
                 incr index
             }
         }
@@ -481,7 +529,8 @@ proc char::library {cell_names corner_name corner jobs results lefs} {
                     set sets {}
                     foreach job $arc_jobs {
                         if {[dict get $job arc related] ne $related || [dict get $job arc output] ne $output} continue
-                        lappend sets [arc_tables $job [dict get $results [dict get $job name]]]
+                        lappend sets [arc_tables $job [dict get $results [dict get $job name]] \
+                            [arc_leakage $cell $job $watts]]
                     }
                     if {![llength $sets]} {
                         error "arc $related to $output of $name has no results"

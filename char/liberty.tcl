@@ -163,6 +163,17 @@ proc liberty::cell {library name} {
     return [child $library cell $name]
 }
 
+# Of several groups, the default is the one with no when; more than one default fails
+proc liberty::pick {found what cell} {
+    if {[llength $found] > 1} {
+        set found [lmap group $found {expr {[has_attribute $group when] ? [continue] : $group}}]
+    }
+    if {[llength $found] != 1} {
+        error "[expr {[llength $found] ? "more than one" : "no"}] $what in cell [lindex [dict get $cell args] 0]"
+    }
+    return [lindex $found 0]
+}
+
 # The timing group of a pin for one related pin, and one timing type where a pin has several
 proc liberty::timing {cell pin related {type ""}} {
     set found {}
@@ -171,20 +182,17 @@ proc liberty::timing {cell pin related {type ""}} {
         if {$type ne "" && [has_attribute $group timing_type] && [attribute $group timing_type] ne $type} continue
         lappend found $group
     }
-    if {[llength $found] != 1} {
-        set what "timing from $related to $pin[expr {$type eq "" ? "" : " ($type)"}]"
-        error "[expr {[llength $found] ? "more than one" : "no"}] $what in cell [lindex [dict get $cell args] 0]"
-    }
-    return [lindex $found 0]
+    return [pick $found "timing from $related to $pin[expr {$type eq "" ? "" : " ($type)"}]" $cell]
 }
 
 proc liberty::internal_power {cell pin related} {
+    set found {}
     foreach group [children [child $cell pin $pin] internal_power] {
         if {[attribute $group related_pin] eq $related} {
-            return $group
+            lappend found $group
         }
     }
-    error "no internal power from $related to $pin in cell [lindex [dict get $cell args] 0]"
+    return [pick $found "internal power from $related to $pin" $cell]
 }
 
 proc liberty::numbers {text what} {

@@ -329,11 +329,11 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.005437, 0.00551497, 0.00558725, 0.00564211, 0.00569597", \
-            "0.00521232, 0.00532356, 0.00548656, 0.00559236, 0.00567099", \
-            "0.00523663, 0.00526292, 0.00537241, 0.00551083, 0.00562954", \
-            "0.00545198, 0.00540579, 0.00540044, 0.0054825, 0.00560307", \
-            "0.0060309, 0.00587638, 0.00567504, 0.00558619, 0.0056171" \
+            "0.00549766, 0.0055756, 0.00564774, 0.00570217, 0.005755", \
+            "0.0052745, 0.00538526, 0.00554757, 0.00565266, 0.00573011", \
+            "0.00530363, 0.00532788, 0.005435, 0.00557184, 0.00568893", \
+            "0.00552588, 0.0054753, 0.00546505, 0.00554443, 0.00566282", \
+            "0.00611762, 0.0059552, 0.00574385, 0.00564989, 0.00567756" \
           );
         }
         fall_power (energy_template) {

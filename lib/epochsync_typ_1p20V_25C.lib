@@ -329,11 +329,11 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.00667895, 0.00680667, 0.00692006, 0.00698895, 0.00704588", \
-            "0.00646506, 0.00655816, 0.00675483, 0.00690342, 0.0070074", \
-            "0.00682019, 0.00674934, 0.00672885, 0.00682226, 0.00695193", \
-            "0.00755631, 0.00734543, 0.00706885, 0.00694718, 0.00697318", \
-            "0.00926454, 0.00885563, 0.00816423, 0.00759684, 0.00724489" \
+            "0.00673266, 0.00685988, 0.00697262, 0.00704102, 0.00709743", \
+            "0.00652011, 0.00661229, 0.00680785, 0.00695569, 0.00705902", \
+            "0.00688034, 0.00680665, 0.00678323, 0.00687515, 0.0070038", \
+            "0.00762395, 0.0074078, 0.0071252, 0.00700088, 0.00702538", \
+            "0.00934619, 0.00892818, 0.00822531, 0.00765219, 0.00729772" \
           );
         }
         fall_power (energy_template) {

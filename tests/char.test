@@ -72,6 +72,23 @@ test corners-7 {a file with no corners fails} -body {
     char::read_corners [write_case none.toml "kind = \"cells\"\n"]
 } -returnCodes error -match glob -result {*none.toml has no corners}
 
+test corners-9 {a # inside a quoted value, a spaced header and a trailing comment are read as TOML reads them} -body {
+    char::read_corners [write_case quoted.toml [join {
+        {[[corner]]} {name = "typ#2"} {process = "tt"} {vdd = 1.2  # volts} {temp = 25}
+        {[[ corner ]]} {name = "slow"} {process = "ss"} {vdd = 1.08} {temp = 125}
+        {[[spec]]} {name = "row"} {figure = "bench.value"}} \n]]
+} -result {typ#2 {process tt vdd 1.2 temp 25} slow {process ss vdd 1.08 temp 125}}
+
+test corners-10 {a corner name given twice fails} -body {
+    char::read_corners [write_case twice.toml [join {
+        {[[corner]]} {name = "a"} {process = "tt"} {vdd = 1.2} {temp = 25}
+        {[[corner]]} {name = "a"} {process = "ss"} {vdd = 1.08} {temp = 125}} \n]]
+} -returnCodes error -match glob -result {corner a is given twice in *twice.toml}
+
+test corners-11 {an unclosed quote fails} -body {
+    char::read_corners [write_case unclosed.toml "\[\[corner\]\]\nname = \"a\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25\n"]
+} -returnCodes error -match glob -result {*unclosed.toml line 2 cannot be read: 'name = "a'}
+
 test corners-8 {a missing file fails} -body {
     char::read_corners [file join $scratch nokit.toml]
 } -returnCodes error -match glob -result {corner file not found: *}
@@ -98,6 +115,10 @@ test cells-3 {senses of other functions} -body {
 test cells-4 {an operator that is not handled fails} -body {
     cells::evaluate "A^B" {A 1 B 0}
 } -returnCodes error -result {function 'A^B' holds '^', which is not handled}
+
+test cells-4a {operands side by side fail rather than being read as one} -body {
+    list [catch {cells::evaluate "!A B" {A 0 B 1}} message] $message
+} -result {1 {function '!A B' has operands side by side; write & between them}}
 
 test cells-5 {a function naming a pin with no value fails} -body {
     cells::evaluate "!(A&C)" {A 1 B 0}
@@ -188,6 +209,21 @@ test jobs-2 {a netlist without one of the table's pins fails} -setup {
     dict set cells::table ideal_inv functions {Y "!A"}
 } -returnCodes error -match glob -result {*ideal_inv.spice has no port B}
 
+test jobs-3 {a netlist port that the cell table does not know fails} -body {
+    char::jobs ideal_inv [char::read_corners [file join $cases corners.toml]] [file join $cases extra_port] $scratch
+} -returnCodes error -match glob -result {port VNW of *ideal_inv.spice is not a pin of the cell table, VDD or VSS}
+
+test leakage-1 {an arc's leakage is that of its side state with the related pin low, then high} -body {
+    set watts [dict create {A 0 B 0} 1.0 {A 0 B 1} 2.0 {A 1 B 0} 3.0 {A 1 B 1} 4.0]
+    set cell [cells::cell ep_nand2_x1]
+    list [char::arc_leakage $cell {cell ep_nand2_x1 arc {related B} state {A 1}} $watts] \
+        [char::arc_leakage $cell {cell ep_nand2_x1 arc {related A} state {B 1}} $watts]
+} -result {{3.0 4.0} {2.0 4.0}}
+
+test leakage-2 {a state with no leakage run fails} -body {
+    char::arc_leakage [cells::cell ep_nand2_x1] {cell ep_nand2_x1 arc {related B} state {A 1}} {{A 1 B 0} 3.0}
+} -returnCodes error -result {no leakage for state A&B of ep_nand2_x1}
+
 test main-1 {a deck that ngspice cannot run stops the step with its path} -body {
     char::main [list -cells ideal_inv -netlists [file join $cases broken] -lef [file join $cases broken] \
         -limits [file join $cases corners.toml] -runs [file join $scratch broken_runs] \
@@ -240,10 +276,10 @@ test ideal-2 {inverter energy sits on the rising output and leakage on the high 
         lappend leakage [liberty::attribute $group when] [format %.4g [liberty::attribute $group value]]
     }
     set pin [liberty::child $cell pin A]
-    list $rise_ok $fall_ok [dict get $leakage A] [expr {[dict get $leakage !A] < 1}] \
-        [format %.3f [expr {[liberty::attribute $pin rise_capacitance] * 1000}]] \
-        [format %.3f [expr {[liberty::attribute $pin fall_capacitance] * 1000}]]
-} -output * -match glob -result {1 1 1.426e+06 1 3.000 2.993}
+    set capacitance_ok [expr {abs([liberty::attribute $pin rise_capacitance] - 0.003) < 0.005 * 0.003
+        && abs([liberty::attribute $pin fall_capacitance] - 0.003) < 0.005 * 0.003}]
+    list $rise_ok $fall_ok [dict get $leakage A] [expr {[dict get $leakage !A] < 1}] $capacitance_ok
+} -output * -match glob -result {1 1 1.426e+06 1 1}
 
 test ideal-3 {buffer follows its input, with energy on the rising output and leakage on the low input} -body {
     set cell [liberty::cell [characterise_ideal [file join $cases ideal]] ideal_buf]

@@ -126,6 +126,33 @@ test read-12 {text after the library} -body {
     liberty::parse "$text\ncell (stray) \{\n\}\n"
 } -returnCodes error -result {Liberty: text after the end of the library group}
 
+test read-13 {of several groups for one pin pair, the one with no when is taken} -body {
+    set cell [liberty::cell [liberty::parse {library (test) {
+  cell (c) {
+    pin (X) {
+      internal_power () { related_pin : "B"; when : "A"; rise_power (t) { index_1 ("1"); index_2 ("1"); values ("7.6"); } }
+      internal_power () { related_pin : "B"; rise_power (t) { index_1 ("1"); index_2 ("1"); values ("6.1"); } }
+      internal_power () { related_pin : "B"; when : "!A"; rise_power (t) { index_1 ("1"); index_2 ("1"); values ("5.2"); } }
+    }
+  }
+}
+}] c]
+    liberty::value [liberty::table [liberty::internal_power $cell X B] rise_power] 1 1
+} -result 6.1
+
+test read-14 {two groups with no when for one pin pair fail} -body {
+    set cell [liberty::cell [liberty::parse {library (test) {
+  cell (c) {
+    pin (X) {
+      timing () { related_pin : "B"; }
+      timing () { related_pin : "B"; }
+    }
+  }
+}
+}] c]
+    liberty::timing $cell X B
+} -returnCodes error -result {more than one timing from B to X in cell c}
+
 # WRITER
 test write-1 {first line names the make target} -body {
     lindex [split [liberty::write $data] \n] 0

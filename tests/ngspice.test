@@ -130,6 +130,18 @@ test pool-1 {one crashed run among good ones fails the step with its deck} -setu
     set ::env(PATH) $savedpath
 } -returnCodes error -match glob -result {*runs/bad/deck.sp: ngspice failed*}
 
+test pool-1a {a run folder that is missing fails the step with its deck, after the others end} -setup {
+    set savedpath $::env(PATH)
+    set ::env(PATH) [fake_ngspice "sleep 1; printf '[string map {\n \\n} $good_log]'"]:$savedpath
+} -body {
+    set missing [dict create name missing dir [file join $scratch runs nokit]]
+    list [catch {spice::run_all [list [fake_job first] $missing [fake_job third]] 2 read_two} message] \
+        [string match {*runs/nokit/deck.sp: ngspice did not start*} $message] [array size spice::active] \
+        [file exists [file join $scratch runs first ngspice.log]]
+} -cleanup {
+    set ::env(PATH) $savedpath
+} -result {1 1 0 1}
+
 test pool-2 {a run whose reader fails stops the step with its deck} -setup {
     set savedpath $::env(PATH)
     set ::env(PATH) [fake_ngspice "printf 'RESULT delay 5e-11\\n'"]:$savedpath

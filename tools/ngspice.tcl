@@ -195,8 +195,11 @@ proc spice::run_all {jobs limit reader {label ""}} {
     set planned [llength $jobs]
     while {[llength $pending] || [array size active]} {
         while {$failure eq "" && [llength $pending] && [array size active] < $limit} {
-            launch [lindex $pending 0]
+            set job [lindex $pending 0]
             set pending [lrange $pending 1 end]
+            if {[catch {launch $job} message]} {
+                set failure "[file join [dict get $job dir] deck.sp]: ngspice did not start: $message"
+            }
         }
         if {$failure ne "" && ![array size active]} break
         vwait ::spice::wake

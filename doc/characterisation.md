@@ -33,7 +33,7 @@ At each grid point the related pin rises once and falls once, with the other inp
 | integration | gear, reltol 1e-4 | |
 | largest time step | ramp / 25, within 1 to 4 ps | a 20 ps step gave transitions 2.7 % long at 329.4 ps slew |
 | window per edge | ramp + 1 ns + 100 kohm times the load | energy needs the output settled before the next edge |
-| settled level | within 0.2 % of VDD at the end of each window | a shorter window fails the run instead of skewing the energy |
+| settled level | output within 0.2 % of VDD at the end of each window | an output that has not settled fails the run instead of skewing the energy |
 
 The time-step figure comes from one grid point of the ep_nand2_x1 A to Y arc at typ (slew 329.4 ps, 6 fF). There, a run with a 40 times smaller step and reltol 1e-6 gave a rise transition of 115.4 ps. The 20 ps step gave 118.5 ps and the 4 ps step 115.5 ps.
 
@@ -43,18 +43,18 @@ The time-step figure comes from one grid point of the ep_nand2_x1 A to Y arc at 
 |---|---|---|
 | delay | cell_rise, cell_fall | input 50 % to output 50 % |
 | transition | rise_transition, fall_transition | output 20 % to 80 % |
-| internal energy | rise_power, fall_power (pJ) | energy from VDD over the window in which the output rises or falls, less the leakage and, where the output rises, less VDD times the charge into the load |
+| internal energy | rise_power, fall_power (pJ) | energy from VDD over the window in which the output rises or falls, less the leakage of the states before and after the edge and, where the output rises, less VDD times the charge into the load |
 | pin capacitance | capacitance, rise_capacitance, fall_capacitance | charge from the input source over the whole window, divided by VDD, at slew 96.6 ps and load 6 fF. capacitance is the mean of rise and fall |
 | leakage | leakage_power per input state, cell_leakage_power as their mean (pW) | VDD times the supply current in the operating point |
 
 Two details of the energy need care:
 
-- The load's charge is measured through a 0 V source in series with the load, on the same time points as the supply current. At 180 fF the load takes about 90 times the cell's own energy, and subtracting it as C times VDD squared left errors of up to 9 % from integration alone.
-- The leakage is subtracted at the rate of the old state up to the input's midpoint and at the rate of the new state after it.
+- The load's charge is measured through a 0 V source in series with the load, on the same time points as the supply current. At 180 fF the load takes 30 to 90 times the cell's own energy (ep_inv_x1 at typ and the switch-level test cell below). Subtracting it as C times VDD squared left errors of up to 8 % in the test cell from integration alone.
+- The leakage is subtracted at the rate of the old state up to the input's midpoint and at the rate of the new state after it. Both rates come from the leakage run, not from the supply current at the end of a window, which still charges inner nodes (up to 48 nW in the ep_nand2_x1 stack at typ, where the state's leakage is 30 pW).
 
 fall_power is slightly negative at fast input edges (down to -0.8 fJ for ep_inv_x1 at typ). There the rising input couples charge back into VDD through the gate of the p-channel device. We write the measured value.
 
-ep_tap has area, supplies and dont_use only.
+ep_tap has area, supplies, dont_touch and dont_use only.
 
 ## Checks of the characteriser
 
@@ -66,10 +66,12 @@ signoff's arcs check re-simulates delay and transition at grid points and bends,
 | rise and fall transition | ln 4 times R times (load + 2 fF) | 3 %, or one step |
 | rise energy | 2 fF times VDD squared, 2.88 fJ | 5 % |
 | fall energy | nil | 1 % of 2.88 fJ |
-| pin capacitance | 3 fF | exact to 0.001 fF |
+| pin capacitance | 3 fF | 0.5 %, because the fall charge reads up to 0.4 % low with the time step |
 | leakage | VDD squared over 1.01 Mohm in the state that closes the leak | exact to four digits |
 
-The inverter and the buffer have opposite senses and opposite leaking states, so a swapped edge, sense or state fails a case. Copies of the characteriser with the edge names swapped, the sense swapped, the load not subtracted, the capacitance halved or the leakage taken at the end-of-window rate each failed at least one of these cases.
+The inverter and the buffer have opposite senses and opposite leaking states, so a swapped edge, sense or state fails a case. Copies of the characteriser with the edge names swapped, the sense swapped, the load not subtracted, the capacitance halved, the leakage of the states before and after an edge swapped, or the leakage labels inverted each failed at least one of these cases.
+
+The characteriser also refuses, before any run, a netlist port that is neither a pin of the cell table nor a supply (it would be left floating), a function with operands side by side, and a corner name given twice.
 
 ## Verilog
 
@@ -77,7 +79,7 @@ char/verilog.tcl writes one model per cell from the committed typical Liberty. E
 
 ## Results
 
-`make lib` at both corners is 10 ngspice runs with 150 transient analyses. On an 8-core machine it took 9 to 10 s of wall time and 41 s of CPU. With `-jobs 2` it took 24 s and wrote identical files.
+`make lib` at both corners is 10 ngspice runs with 150 transient analyses. On an 8-core machine it took 9 to 10 s of wall time and 40 s of CPU. With `-jobs 2` it took 25 s and wrote identical files.
 
 The table below is part of the output of `tclsh char/kit_compare.tcl`, which reads the committed lib/ and the kit's sg13g2_stdcell Liberty of the same corner. The full output also holds both transitions and the slow corner.
 
@@ -96,7 +98,7 @@ The table below is part of the output of `tclsh char/kit_compare.tcl`, which rea
 | ep_nand2_x1 | B | cell_fall | 18.6 | 1.0 | 27.9 | 35.1 | 0.80 |
 | ep_nand2_x1 | B | cell_fall | 96.6 | 23.4 | 143.1 | 165.1 | 0.87 |
 
-The delays of ep_inv_x1 are within 11 % of the kit's inverter at typ. ep_nand2_x1 falls faster than the kit's nand2 and rises 15 to 60 % slower, as its sizing chose (bench/sizing/results.md). Its rise from pin A is the slower of the two, because A drives the n device next to VSS, so the pull-up must also charge the node between the n devices.
+The delays of ep_inv_x1 are within 11 % of the kit's inverter at typ. ep_nand2_x1 falls up to 20 % faster than the kit's nand2 except from pin A at the lightest point (9 % slower), and rises 15 to 60 % slower, as its sizing chose (bench/sizing/results.md). Its rise from pin A is the slower of the two, because A drives the n device next to VSS, so the pull-up must also charge the node between the n devices.
 
 ## Not yet characterised
 
