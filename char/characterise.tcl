@@ -174,7 +174,8 @@ proc char::arc_deck {name subckt corner arc state netlist} {
     set pins [spice::subckt_pins $subckt]
     set cell_name [lindex [regexp -all -inline {\S+} [lindex $subckt 0]] 1]
 
-    set lines [header "$name, $related to $output with [list $state]" $corner $netlist]
+    set held [join [lmap {pin level} $state {string cat $pin = $level}] ", "]
+    set lines [header "$name, $related to $output[expr {$held eq "" ? "" : ", $held"}]" $corner $netlist]
     lappend lines ".param vdd=[spice::number $vdd] ramp=1e-11 cload=1e-15 t2=1e-9" \
         "VVDD vdd 0 {vdd}" "VVSS vss 0 0" \
         "VIN [node $related] 0 PWL(0 0 [spice::number $start] 0 {[spice::number $start]+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)"
@@ -185,7 +186,7 @@ proc char::arc_deck {name subckt corner arc state netlist} {
         }
     }
     dict for {pin level} $state {
-        lappend lines "V[string toupper $pin] [node $pin] 0 [expr {$level ? "{vdd}" : 0}]"
+        lappend lines "VSIDE_[string toupper $pin] [node $pin] 0 [expr {$level ? "{vdd}" : 0}]"
     }
     lappend lines [spice::instance DUT $cell_name $pins $nets] \
         "VLOAD [node $output] load 0" "CLOAD load 0 {cload}" \

@@ -150,11 +150,12 @@ test deck-1 {the B arc of nand2 holds A high and runs the whole grid} -body {
     set subckt [list ".subckt ep_nand2_x1 A B Y VDD VSS" ".ends"]
     set deck [char::arc_deck ep_nand2_x1 $subckt {process tt vdd 1.2 temp 25} \
         {related B output Y rises 0} {A 1} /netlist.spice]
-    list [regexp -line {^VA a 0 \{vdd\}$} $deck] [regexp -line {^VIN b 0 PWL} $deck] \
+    list [regexp -line {^VSIDE_A a 0 \{vdd\}$} $deck] [regexp -line {^VIN b 0 PWL} $deck] \
+        [regexp -line {^\* ep_nand2_x1, B to Y, A=1$} $deck] \
         [regexp -line {^XDUT a b y vdd vss ep_nand2_x1$} $deck] [regexp -line {^VLOAD y load 0$} $deck] [regexp -line {^CLOAD load 0 \{cload\}$} $deck] \
         [regexp -all -line {^tran } $deck] [regexp -all -line {^meas tran delay1_} $deck] \
         [regexp -line {^meas tran delay1_0_0 trig v\(b\) val=0.6 rise=1 targ v\(y\) val=0.6 fall=1$} $deck]
-} -result {1 1 1 1 1 25 25 1}
+} -result {1 1 1 1 1 1 25 25 1}
 
 test deck-2 {leakage places one instance per input state, each on its own supply} -body {
     set deck [char::leakage_deck ep_nand2_x1 [list ".subckt ep_nand2_x1 A B Y VDD VSS" ".ends"] \
