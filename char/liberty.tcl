@@ -14,12 +14,15 @@ proc liberty::tokens {text} {
     set start 0
     set length [string length $text]
     while {$start < $length} {
+        # regexp searches forward, so a match that begins later skipped something unreadable
         if {![regexp -start $start -indices $pattern $text whole token]} {
             if {[string trim [string range $text $start end]] eq ""} break
             error "Liberty: cannot read the text at character $start"
         }
+        if {[lindex $whole 0] != $start} {
+            error "Liberty: cannot read the text at character $start"
+        }
         lassign $token first last
-        if {$last < $first} break
         set word [string range $text $first $last]
         if {[string index $word 0] eq "\""} {
             lappend tokens [list string [string range $word 1 end-1]]
@@ -40,7 +43,7 @@ proc liberty::parse {text} {
     }
     set position 0
     set top [parse_statement $tokens position]
-    if {$top eq "" || ![dict exists $top groups]} {
+    if {[lindex $top 0] eq "attribute" || [dict get $top type] ne "library"} {
         error "Liberty: the file does not start with a library group"
     }
     if {$position < [llength $tokens]} {

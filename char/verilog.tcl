@@ -27,7 +27,7 @@ proc verilog::delay {value} {
 # The text of one model; library is the parsed Liberty, source its path as named in the header
 proc verilog::model {name library source} {
     variable point
-    set cell [cells::cell $name]
+    set cell [cells::check $name]
     set inputs [cells::pins $cell input]
     set outputs [cells::pins $cell output]
     set lines [list "// Written by make verilog (char/verilog.tcl) from $source; edit char/ instead." \

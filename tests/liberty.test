@@ -153,6 +153,14 @@ test read-14 {two groups with no when for one pin pair fail} -body {
     liberty::timing $cell X B
 } -returnCodes error -result {more than one timing from B to X in cell c}
 
+test read-15 {an unclosed quote fails rather than being skipped} -body {
+    liberty::parse "library (t) \{\n  a : \"abc ;\n\}\n"
+} -returnCodes error -result {Liberty: cannot read the text at character 19}
+
+test read-16 {a file whose top group is not a library fails} -body {
+    liberty::parse "cell (x) \{\n  area : 1;\n\}\n"
+} -returnCodes error -result {Liberty: the file does not start with a library group}
+
 # WRITER
 test write-1 {first line names the make target} -body {
     lindex [split [liberty::write $data] \n] 0
