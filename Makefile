@@ -54,7 +54,8 @@ views: lef lib
 # Magic exits 0 on a missing script, so the script's presence is tested first
 hardening: layout
 	@test -f hardening/check.tcl || { echo "hardening: hardening/check.tcl is missing"; exit 1; }
-	MAG_DIR=build/mag $(MAGIC) hardening/check.tcl
+	@mkdir -p build/hardening
+	MAG_DIR=build/mag SPACING_REPORT=build/hardening/spacing.tsv $(MAGIC) hardening/check.tcl
 
 unit:
 	tclsh tests/all.tcl

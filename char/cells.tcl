@@ -1,6 +1,9 @@
 namespace eval cells {
     # CELLS
-    # Functions use Liberty's !, & and | on pin names. An arc is {related pin, output pin, type}.
+    # Functions use Liberty's !, & and | on pin names. An arc is {related pin, output pin, type},
+    # and a constraint arc is {clock, constrained input, type}. A sequential cell names its clock,
+    # its state variable with the input that sets it, and the levels of its storage nodes in
+    # each state, from which the leakage runs find their operating points.
     variable table {
         ep_inv_x1 {
             title "Inverter, one unit of drive."
@@ -16,6 +19,18 @@ namespace eval cells {
             functions {Y "!(A&B)"}
             arcs {{A Y combinational} {B Y combinational}}
         }
+        ep_jamb_dff {
+            title "Rising-edge D flip-flop with a jamb-latch master."
+            kind sequential
+            pins {D input CK input Q output}
+            clock CK
+            state {IQ D}
+            functions {Q IQ}
+            arcs {{CK Q rising_edge} {CK D setup_rising} {CK D hold_rising}}
+            storage {A "!((CK&IQ)|(!CK&D))" B "(CK&IQ)|(!CK&D)" SA "!IQ" SB "IQ"}
+            latches {{A B} {SA SB}}
+            filters {}
+        }
         ep_tap {
             title "Well tie and row end, with no logic."
             kind tap
@@ -25,6 +40,7 @@ namespace eval cells {
         }
     }
     variable kinds {combinational sequential tap tie fill}
+    variable arc_types {combinational rising_edge setup_rising hold_rising}
 }
 
 proc cells::names {} {
@@ -123,6 +139,7 @@ proc cells::sense {cell related output} {
 # Checked before any run, so a slip in the table never reaches a deck
 proc cells::check {name} {
     variable kinds
+    variable arc_types
     set cell [cell $name]
     foreach key {title kind pins functions arcs} {
         if {![dict exists $cell $key]} {
@@ -137,26 +154,83 @@ proc cells::check {name} {
             error "pin $pin of $name has an unknown direction '$direction'"
         }
     }
+    set sequential [expr {[dict get $cell kind] eq "sequential"}]
+    if {$sequential} {
+        check_sequential $name $cell
+    }
+    set values [dict create]
+    foreach input [pins $cell input] {
+        dict set values $input 0
+    }
+    if {$sequential} {
+        dict set values [lindex [dict get $cell state] 0] 0
+    }
     foreach output [pins $cell output] {
         if {![dict exists $cell functions $output]} {
             error "output $output of $name has no function"
         }
-        set values [dict create]
-        foreach input [pins $cell input] {
-            dict set values $input 0
-        }
         evaluate [dict get $cell functions $output] $values
     }
     foreach arc [dict get $cell arcs] {
-        lassign $arc related output type
+        lassign $arc related target type
+        if {$type ni $arc_types} {
+            error "arc {$arc} of $name has an unknown type '$type'"
+        }
+        if {($type eq "combinational") == $sequential} {
+            error "arc {$arc} of $name does not suit a [dict get $cell kind] cell"
+        }
+        if {$type in {setup_rising hold_rising}} {
+            if {$related ne [dict get $cell clock] || $target ni [pins $cell input] || $target eq $related} {
+                error "arc {$arc} of $name does not run from the clock to another input"
+            }
+            continue
+        }
         if {![dict exists $cell pins $related] || [dict get $cell pins $related] ne "input"
-                || ![dict exists $cell pins $output] || [dict get $cell pins $output] ne "output"} {
+                || ![dict exists $cell pins $target] || [dict get $cell pins $target] ne "output"} {
             error "arc {$arc} of $name does not run from an input to an output"
         }
-        if {$type ne "combinational"} {
-            error "arc {$arc} of $name has a type that is not characterised yet"
+        if {$type eq "rising_edge"} {
+            if {$related ne [dict get $cell clock]} {
+                error "arc {$arc} of $name does not run from the clock"
+            }
+            continue
         }
-        sense $cell $related $output
+        sense $cell $related $target
     }
     return $cell
+}
+
+# A flip-flop: one clock input, one state variable set from one other input, and a level
+# for every storage node in every state
+proc cells::check_sequential {name cell} {
+    foreach key {clock state storage} {
+        if {![dict exists $cell $key]} {
+            error "cell $name has no $key"
+        }
+    }
+    set inputs [pins $cell input]
+    set clock [dict get $cell clock]
+    if {$clock ni $inputs} {
+        error "clock $clock of $name is not an input"
+    }
+    if {[llength [dict get $cell state]] != 2} {
+        error "state of $name is not {variable input}"
+    }
+    lassign [dict get $cell state] state_name next
+    if {$next ni $inputs || $next eq $clock} {
+        error "state $state_name of $name is set from '$next', which is not an input other than the clock"
+    }
+    if {[dict exists $cell pins $state_name]} {
+        error "state $state_name of $name has the name of a pin"
+    }
+    set values [dict create $state_name 0]
+    foreach input $inputs {
+        dict set values $input 0
+    }
+    if {![dict size [dict get $cell storage]]} {
+        error "cell $name has no storage nodes"
+    }
+    dict for {node level} [dict get $cell storage] {
+        evaluate $level $values
+    }
 }

@@ -26,6 +26,17 @@ namespace eval char {
     variable options "method=gear reltol=1e-4"
 
     variable process_sections {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}
+
+    # CONSTRAINTS
+    variable constraint_slews {0.0186 0.3294 1.263}   ;# data and clock slews of setup and hold, ns
+    variable constraint_load 0.001     ;# pF on Q in every constraint run, so also for the reference
+    variable push_out 1.10             ;# CK-to-Q may grow to this multiple of its reference
+    variable resolution 1              ;# ps, bracket width at which a bisection ends
+    variable clock_in_high 0.2e-9      ;# s the clock-in pulse stays high
+    variable clear 0.6e-9              ;# s between a far data ramp and the clock ramp
+    variable past 0.2e-9               ;# s between the clock ramp and a data ramp at the near end
+    variable observe 0.5e-9            ;# s that Q is watched after the last ramp of a trial
+    variable captured_level 0.9        ;# share of the swing that Q must reach by the end of a trial
 }
 
 # CORNERS
@@ -260,12 +271,14 @@ proc char::arc_names {} {
     return $names
 }
 
-# One instance per input state, each on its own supply, solved in one operating point
-proc char::leakage_deck {name subckt corner states netlist} {
+# One instance per input state, each on its own supply, solved in one operating point.
+# storage gives each storage node its level as a function of the state, which .nodeset
+# holds for the first solution, so that every instance settles in its own stored value.
+proc char::leakage_deck {name subckt corner states netlist {storage {}} {output ""}} {
     set vdd [spice::number [dict get $corner vdd]]
     set pins [spice::subckt_pins $subckt]
     set cell_name [lindex [regexp -all -inline {\S+} [lindex $subckt 0]] 1]
-    set lines [header "$name, leakage in every input state" $corner $netlist]
+    set lines [header "$name, leakage in every [expr {[dict size $storage] ? "" : "input "}]state" $corner $netlist]
     lappend lines "VVSS vss 0 0" "VHIGH high 0 $vdd"
     set index 0
     foreach state $states {
@@ -279,15 +292,728 @@ proc char::leakage_deck {name subckt corner states netlist} {
             }
         }
         lappend lines "VSUPPLY$index supply$index 0 $vdd" [spice::instance S$index $cell_name $pins $nets]
+        if {[dict size $storage]} {
+            set levels [lmap {storage_node level} $storage {
+                string cat "v(xs$index.[node $storage_node])=" [expr {[cells::evaluate $level $state] ? $vdd : 0}]
+            }]
+            lappend lines ".nodeset [join $levels]"
+        }
         incr index
     }
     lappend lines "" .control op
     for {set index 0} {$index < [llength $states]} {incr index} {
         lappend lines "let current$index = i(vsupply$index)" \
             "echo \"RESULT current$index \$&current$index\""
+        if {$output ne ""} {
+            lappend lines "let level$index = v([node $output]_$index)" \
+                "echo \"RESULT level$index \$&level$index\""
+        }
     }
     lappend lines .endc .end
     return "[join $lines \n]\n"
+}
+
+# SEQUENCES
+# A sequence switches one input per event, and the window after an event lasts until the
+# next one. walk gives every event its state before and after, with the stored value
+# unknown (x) until the clock has risen once.
+proc char::walk {cell events} {
+    set clock [dict get $cell clock]
+    lassign [dict get $cell state] state_name data
+    set state [dict create]
+    foreach input [cells::pins $cell input] {
+        dict set state $input 0
+    }
+    dict set state $state_name x
+    set walked {}
+    foreach event $events {
+        set before $state
+        dict set state [dict get $event pin] [dict get $event rises]
+        if {[dict get $event pin] eq $clock && [dict get $event rises]} {
+            dict set state $state_name [dict get $state $data]
+        }
+        lappend walked [dict merge $event [dict create before $before after $state]]
+    }
+    return $walked
+}
+
+# Level of the output in a state, or x while the stored value is unknown
+proc char::output_level {cell state} {
+    if {"x" in [dict values $state]} {
+        return x
+    }
+    set output [lindex [cells::pins $cell output] 0]
+    return [cells::evaluate [dict get $cell functions $output] $state]
+}
+
+# CK to Q: a known value is clocked in, D changes while CK is low, and the next two
+# rising edges of CK make Q rise (window 1) and fall (window 2).
+proc char::edge_events {cell} {
+    set clock [dict get $cell clock]
+    set data [lindex [dict get $cell state] 1]
+    return [walk $cell [list \
+        [dict create pin $clock rises 1 window long] \
+        [dict create pin $clock rises 0 window short] \
+        [dict create pin $data rises 1 window short] \
+        [dict create pin $clock rises 1 window long label 1] \
+        [dict create pin $clock rises 0 window short] \
+        [dict create pin $data rises 0 window short] \
+        [dict create pin $clock rises 1 window long label 2]]]
+}
+
+# Input energy and charge with Q held: CK in both stored states, D with CK high and low
+proc char::pin_events {cell} {
+    set clock [dict get $cell clock]
+    set data [lindex [dict get $cell state] 1]
+    set events {}
+    foreach {pin rises label} [list \
+            $clock 1 "" $clock 0 ckfall0 $clock 1 ckrise0 \
+            $data 1 drise1 $data 0 dfall1 $clock 0 "" $data 1 drise0 \
+            $clock 1 "" $clock 0 ckfall1 $clock 1 ckrise1 $clock 0 "" $data 0 dfall0] {
+        set event [dict create pin $pin rises $rises window long]
+        if {$label ne ""} {
+            dict set event label $label
+        }
+        lappend events $event
+    }
+    return [walk $cell $events]
+}
+
+# Start of every event and the end of the last window, in s
+proc char::event_times {events slew load} {
+    variable start
+    set long [lindex [window $slew $load] 1]
+    set short [lindex [window $slew 0] 1]
+    set times {}
+    set time $start
+    foreach event $events {
+        lappend times $time
+        set time [expr {$time + ([dict get $event window] eq "long" ? $long : $short)}]
+    }
+    return [list $times $time]
+}
+
+proc char::switches {cell event} {
+    set before [output_level $cell [dict get $event before]]
+    set after [output_level $cell [dict get $event after]]
+    return [expr {$before ne "x" && $before != $after}]
+}
+
+proc char::sequence_measures {cell events} {
+    set names {}
+    set index 0
+    foreach event $events {
+        incr index
+        lappend names q$index
+        if {![dict exists $event label]} continue
+        set label [dict get $event label]
+        lappend names supply$label load$label input$label
+        if {[switches $cell $event]} {
+            lappend names delay$label slew$label
+        }
+    }
+    return $names
+}
+
+proc char::sequence_names {cell events points} {
+    set names {}
+    foreach point $points {
+        foreach measure [sequence_measures $cell $events] {
+            lappend names ${measure}_[dict get $point tag]
+        }
+    }
+    return $names
+}
+
+# One deck runs a sequence at each point, a dict of tag, slew (ns) and load (pF)
+proc char::sequence_deck {title subckt corner netlist cell events points} {
+    variable options
+    set vdd [dict get $corner vdd]
+    set pins [spice::subckt_pins $subckt]
+    set cell_name [lindex [regexp -all -inline {\S+} [lindex $subckt 0]] 1]
+    set output [lindex [cells::pins $cell output] 0]
+    set count [llength $events]
+
+    # Sources, one edge time each, and the load
+    set parameters "vdd=[spice::number $vdd] ramp=1e-11 cload=1e-15"
+    for {set index 1} {$index <= $count} {incr index} {
+        append parameters " t$index=${index}e-9"
+    }
+    set lines [header $title $corner $netlist]
+    lappend lines ".param $parameters" "VVDD vdd 0 {vdd}" "VVSS vss 0 0"
+    set nets [dict create VDD vdd VSS vss]
+    foreach pin $pins {
+        if {$pin ni {VDD VSS}} {
+            dict set nets $pin [node $pin]
+        }
+    }
+    foreach input [cells::pins $cell input] {
+        set wave [list 0 0]
+        set index 0
+        foreach event $events {
+            incr index
+            if {[dict get $event pin] ne $input} continue
+            lassign [expr {[dict get $event rises] ? [list 0 "{vdd}"] : [list "{vdd}" 0]}] from to
+            lappend wave "{t$index}" $from "{t$index+ramp}" $to
+        }
+        lappend lines "VIN_[string toupper $input] [node $input] 0 PWL([join $wave])"
+    }
+    lappend lines [spice::instance DUT $cell_name $pins $nets] \
+        "VLOAD [node $output] load 0" "CLOAD load 0 {cload}" \
+        ".option $options" "" ".control"
+
+    # Grid points
+    set half [spice::number [expr {0.5 * $vdd}]]
+    set low [spice::number [expr {0.2 * $vdd}]]
+    set high [spice::number [expr {0.8 * $vdd}]]
+    set out [node $output]
+    foreach point $points {
+        set tag [dict get $point tag]
+        set slew [dict get $point slew]
+        set load [dict get $point load]
+        lassign [window $slew $load] ramp span step
+        lassign [event_times $events $slew $load] times stop
+        lappend lines "alterparam ramp = [spice::number $ramp]" \
+            "alterparam cload = [spice::number [expr {$load * 1e-12}]]"
+        set index 0
+        foreach time $times {
+            incr index
+            lappend lines "alterparam t$index = [spice::number $time]"
+        }
+        lappend lines reset "tran [spice::number $step] [spice::number [expr {$stop + 2 * $step}]] 0 [spice::number $step]"
+        set index 0
+        foreach event $events from $times to [concat [lrange $times 1 end] $stop] {
+            incr index
+            set from [spice::number $from]
+            set to [spice::number $to]
+            lappend lines "meas tran q${index}_$tag find v($out) at=$to"
+            if {![dict exists $event label]} continue
+            set label [dict get $event label]
+            set in [node [dict get $event pin]]
+            lappend lines "meas tran supply${label}_$tag integ i(vvdd) from=$from to=$to" \
+                "meas tran load${label}_$tag integ i(vload) from=$from to=$to" \
+                "meas tran input${label}_$tag integ i(vin_[string tolower [dict get $event pin]]) from=$from to=$to"
+            if {![switches $cell $event]} continue
+            set edge [expr {[dict get $event rises] ? "rise" : "fall"}]
+            if {[output_level $cell [dict get $event after]]} {
+                lappend lines "meas tran delay${label}_$tag trig v($in) val=$half $edge=1 td=$from targ v($out) val=$half rise=1 td=$from" \
+                    "meas tran slew${label}_$tag trig v($out) val=$low rise=1 td=$from targ v($out) val=$high rise=1 td=$from"
+            } else {
+                lappend lines "meas tran delay${label}_$tag trig v($in) val=$half $edge=1 td=$from targ v($out) val=$half fall=1 td=$from" \
+                    "meas tran slew${label}_$tag trig v($out) val=$high fall=1 td=$from targ v($out) val=$low fall=1 td=$from"
+            }
+        }
+        foreach measure [sequence_measures $cell $events] {
+            lappend lines "echo \"RESULT ${measure}_$tag \$&${measure}_$tag\""
+        }
+        lappend lines "destroy all"
+    }
+    lappend lines .endc .end
+    return "[join $lines \n]\n"
+}
+
+# Q must sit at the level of the walked state at the end of every window
+proc char::check_sequence {job values} {
+    variable settle_fraction
+    set cell [cells::cell [dict get $job cell]]
+    set vdd [dict get $job vdd]
+    set margin [expr {$settle_fraction * $vdd}]
+    foreach point [dict get $job points] {
+        set tag [dict get $point tag]
+        set index 0
+        foreach event [dict get $job events] {
+            incr index
+            set expected [output_level $cell [dict get $event after]]
+            if {$expected eq "x"} continue
+            set target [expr {$expected ? $vdd : 0.0}]
+            set level [dict get $values q${index}_$tag]
+            if {abs($level - $target) > $margin} {
+                error "output did not settle at point $tag, event $index ($level V, expected $target V)"
+            }
+        }
+    }
+}
+
+# Leakage power (W) before and after each labelled event, by label
+proc char::event_leakage {job watts} {
+    set pairs [dict create]
+    foreach event [dict get $job events] {
+        if {![dict exists $event label]} continue
+        set pair {}
+        foreach key {before after} {
+            set state [dict get $event $key]
+            if {![dict exists $watts $state]} {
+                error "no leakage for state $state of [dict get $job cell]"
+            }
+            lappend pair [dict get $watts $state]
+        }
+        dict set pairs [dict get $event label] $pair
+    }
+    return $pairs
+}
+
+# Energy (pJ) and input charge as capacitance (pF) of each labelled event with the output
+# held, by label, each a row over the job's points
+proc char::pin_figures {job values watts} {
+    variable capacitance_point
+    set vdd [dict get $job vdd]
+    set pairs [event_leakage $job $watts]
+    set figures [dict create]
+    foreach event [dict get $job events] {
+        if {![dict exists $event label]} continue
+        set label [dict get $event label]
+        lassign [dict get $pairs $label] before after
+        set energies {}
+        foreach point [dict get $job points] {
+            set tag [dict get $point tag]
+            lassign [window [dict get $point slew] [dict get $point load]] ramp span
+            set energy [expr {-$vdd * [dict get $values supply${label}_$tag]}]
+            lappend energies [expr {($energy - $before * $ramp / 2 - $after * ($span - $ramp / 2)) * 1e12}]
+            if {$tag eq [join $capacitance_point _]} {
+                set charge [expr {[dict get $values input${label}_$tag] / $vdd * 1e12}]
+                dict set figures $label capacitance [expr {[dict get $event rises] ? -$charge : $charge}]
+            }
+        }
+        dict set figures $label energy $energies
+    }
+    return $figures
+}
+
+# CONSTRAINTS
+# Times of one constraint run (s) and its bracket (whole ps). The offset is D before CK for
+# setup and D after CK for hold, between 50 % points. At the far end D moves a clear
+# interval before the clock ramp starts (setup) or after it ends (hold). At the near end it
+# moves past that interval on the wrong side, so that the flop keeps its stored value.
+# The stored value is clocked in first by a pulse with the fastest ramp of the grid, and
+# for hold D then moves to the captured value with that ramp, so that only the measured
+# edges have the entry's slews.
+proc char::constraint_timing {data_slew clock_slew} {
+    variable start
+    variable slews
+    variable clock_in_high
+    variable clear
+    variable past
+    variable least_step
+    variable most_step
+    set data_ramp [expr {$data_slew * 1e-9 / 0.6}]
+    set clock_ramp [expr {$clock_slew * 1e-9 / 0.6}]
+    set fast_ramp [expr {[tcl::mathfunc::min {*}$slews] * 1e-9 / 0.6}]
+    set half_ramps [expr {($data_ramp + $clock_ramp) / 2}]
+    set high [expr {int(ceil(($half_ramps + $clear) * 1e12))}]
+    set low [expr {-int(ceil(($half_ramps + $past) * 1e12))}]
+    set step [expr {min($most_step, max($least_step, min($data_ramp, $clock_ramp) / 25.0))}]
+
+    set fall [expr {$start + $fast_ramp + $clock_in_high}]
+    set free [expr {$start + $fast_ramp + $past}]
+    set edge [expr {max($fall + $fast_ramp + $clear + $clock_ramp / 2,
+        $free + $fast_ramp + $clear + $clock_ramp / 2,
+        $free + $high * 1e-12 + $data_ramp / 2,
+        $free + $fast_ramp - $low * 1e-12 + $data_ramp / 2 + $step)}]
+    return [dict create data_ramp $data_ramp clock_ramp $clock_ramp fast_ramp $fast_ramp \
+        low $low high $high fall $fall free $free edge $edge step $step \
+        bisections [expr {int(ceil(log($high - $low) / log(2)))}]]
+}
+
+# Control lines of a bisection on the parameter offset in whole ps. Before each run the
+# variable offset holds the value tried. run makes one analysis, reference follows the run
+# at the high end only, and trial sets the vector pass. The bracket must fail at low and
+# pass at high, or no bisection is made; the reader judges the result.
+proc char::bisection_control {run reference trial low high bisections} {
+    variable resolution
+    set lines [list "set offset = $high" {alterparam offset = $offset} reset {*}$run {*}$reference {*}$trial \
+        {set high_passes = "$&pass"} "destroy all" \
+        "set offset = $low" {alterparam offset = $offset} reset {*}$run {*}$trial \
+        {set low_passes = "$&pass"} "destroy all" \
+        "set low = $low" "set high = $high" "set trials = 2" \
+        {if ($high_passes eq 1) and ($low_passes eq 0)} \
+        "repeat $bisections" \
+        {let width = $high - $low} \
+        "if width gt $resolution" \
+        {let middle = floor(($low + $high) / 2)} \
+        {set offset = "$&middle"} \
+        {alterparam offset = $offset} reset {*}$run {*}$trial \
+        {if pass} {set high = $offset} else {set low = $offset} end \
+        {let count = $trials + 1} {set trials = "$&count"} \
+        "destroy all" end end end]
+    foreach name [bisection_names] {
+        lappend lines "echo \"RESULT $name \$$name\""
+    }
+    return $lines
+}
+
+proc char::bisection_names {} {
+    return {high_passes low_passes low high trials}
+}
+
+# One run finds one table entry. constraint holds kind (setup or hold), rises (of D),
+# data_slew and clock_slew (ns).
+proc char::constraint_deck {name subckt corner netlist cell constraint} {
+    variable options
+    variable start
+    variable push_out
+    variable observe
+    variable captured_level
+    variable constraint_load
+    set timing [constraint_timing [dict get $constraint data_slew] [dict get $constraint clock_slew]]
+    dict with timing {}
+    set kind [dict get $constraint kind]
+    set rises [dict get $constraint rises]
+    set vdd [dict get $corner vdd]
+    set pins [spice::subckt_pins $subckt]
+    set cell_name [lindex [regexp -all -inline {\S+} [lindex $subckt 0]] 1]
+    set clock [dict get $cell clock]
+    set data [lindex [dict get $cell state] 1]
+    set output [lindex [cells::pins $cell output] 0]
+
+    # Q holds the opposite of the value it must take at the clock edge. For setup D moves
+    # to that value before the edge, for hold D holds it and leaves it after the edge.
+    set captured [expr {$kind eq "setup" ? $rises : !$rises}]
+    set level [list 0 "{vdd}"]
+    set stored [lindex $level [expr {!$captured}]]
+    set new [lindex $level $captured]
+    set early [spice::number [expr {$edge - $data_ramp / 2}]]
+    set late [spice::number [expr {$edge + $data_ramp / 2}]]
+    if {$kind eq "setup"} {
+        set wave "0 $stored {$early-offset*1e-12} $stored {$late-offset*1e-12} $new"
+    } else {
+        set wave "0 $stored [spice::number $free] $stored [spice::number [expr {$free + $fast_ramp}]] $new\
+            {$early+offset*1e-12} $new {$late+offset*1e-12} $stored"
+    }
+    set clock_wave [list 0 0 [spice::number $start] 0 [spice::number [expr {$start + $fast_ramp}]] "{vdd}" \
+        [spice::number $fall] "{vdd}" [spice::number [expr {$fall + $fast_ramp}]] 0 \
+        [spice::number [expr {$edge - $clock_ramp / 2}]] 0 [spice::number [expr {$edge + $clock_ramp / 2}]] "{vdd}"]
+
+    # Sources and load
+    set title "$name, $kind of $data [expr {$rises ? "rising" : "falling"}] to $clock rising,\
+        data slew [dict get $constraint data_slew] ns, clock slew [dict get $constraint clock_slew] ns"
+    set lines [header $title $corner $netlist]
+    lappend lines ".param vdd=[spice::number $vdd] offset=0" "VVDD vdd 0 {vdd}" "VVSS vss 0 0" \
+        "VIN_[string toupper $clock] [node $clock] 0 PWL([join $clock_wave])" \
+        "VIN_[string toupper $data] [node $data] 0 PWL($wave)"
+    set nets [dict create VDD vdd VSS vss]
+    foreach pin $pins {
+        if {$pin ni {VDD VSS}} {
+            dict set nets $pin [node $pin]
+        }
+    }
+    lappend lines [spice::instance DUT $cell_name $pins $nets] \
+        "CLOAD [node $output] 0 [spice::number [expr {$constraint_load * 1e-12}]]" \
+        ".option $options" "" ".control" "set retries = 0"
+
+    # Q is watched until observe after the clock ramp, and for hold also after D's ramp.
+    # ngspice can give up on a trial at a breakpoint (timestep too small, some 1e-24 s),
+    # so such a trial runs once more with a largest step 20 % smaller.
+    set out [node $output]
+    set settled [spice::number [expr {$edge + $clock_ramp / 2 + $observe}]]
+    set run {}
+    if {$kind eq "setup"} {
+        lappend run "let finish = $settled"
+    } else {
+        lappend run "let finish = [spice::number [expr {$edge + $data_ramp / 2 + $observe}]] + \$offset * 1e-12" \
+            "if finish lt $settled" "let finish = $settled" end
+    }
+    set retry [spice::number [expr {0.8 * $step}]]
+    lappend run {set finish = "$&finish"} \
+        "let span = finish + [spice::number [expr {2 * $step}]]" {set span = "$&span"} \
+        "tran [spice::number $step] \$span 0 [spice::number $step]" \
+        {let last = time[length(time) - 1]} \
+        {if last lt $finish} \
+        {let count = $retries + 1} {set retries = "$&count"} \
+        reset "tran $retry \$span 0 $retry" end
+
+    # Q must cross 50 % by the pushed-out time and stay on the captured side to the end
+    set half [spice::number [expr {0.5 * $vdd}]]
+    set edge_name [expr {$captured ? "rise" : "fall"}]
+    set reference [list \
+        "meas tran reference trig v([node $clock]) val=$half rise=2 targ v($out) val=$half $edge_name=1\
+            td=[spice::number [expr {$edge - $clock_ramp / 2}]]" \
+        "let check = [spice::number $edge] + [spice::number $push_out] * reference" \
+        {set check = "$&check"} \
+        {echo "RESULT reference $&reference"}]
+    if {$captured} {
+        set trial [list "meas tran worst min v($out) from=\$check to=\$finish" "meas tran final find v($out) at=\$finish" \
+            "let pass = (worst gt $half) and (final gt [spice::number [expr {$captured_level * $vdd}]])"]
+    } else {
+        set trial [list "meas tran worst max v($out) from=\$check to=\$finish" "meas tran final find v($out) at=\$finish" \
+            "let pass = (worst lt $half) and (final lt [spice::number [expr {(1 - $captured_level) * $vdd}]])"]
+    }
+    lappend lines {*}[bisection_control $run $reference $trial $low $high $bisections] \
+        {echo "RESULT retries $retries"} .endc .end
+    return "[join $lines \n]\n"
+}
+
+# The entry (ns) is the high end of a converged bisection inside its bracket
+proc char::constraint_value {job values} {
+    variable resolution
+    set low [dict get $values low]
+    set high [dict get $values high]
+    set start_low [dict get $job low]
+    set start_high [dict get $job high]
+    if {![dict get $values high_passes]} {
+        error "the far end of the bracket ($start_high ps) fails, so the bracket does not hold the edge"
+    }
+    if {[dict get $values low_passes]} {
+        error "the near end of the bracket ($start_low ps) passes, so the bracket does not hold the edge"
+    }
+    if {$high - $low > $resolution} {
+        error "the bisection did not converge: $low to $high ps after [dict get $values trials] trials"
+    }
+    if {$low < $start_low || $high > $start_high || $low == $start_low || $high == $start_high} {
+        error "the edge lies at the end of the bracket ($low to $high ps in $start_low to $start_high ps)"
+    }
+    return [expr {$high * 1e-3}]
+}
+
+# SEQUENTIAL JOBS
+proc char::sequential_jobs {name cell corner_name corner subckt netlist dir} {
+    variable slews
+    variable loads
+    variable constraint_slews
+    variable capacitance_point
+    set clock [dict get $cell clock]
+    lassign [dict get $cell state] state_name data
+    set output [lindex [cells::pins $cell output] 0]
+    set base [dict create cell $name corner $corner_name vdd [dict get $corner vdd]]
+    set jobs {}
+
+    # CK to Q, one run per clock slew
+    set events [edge_events $cell]
+    set row 0
+    foreach slew $slews {
+        set points {}
+        set column 0
+        foreach load $loads {
+            lappend points [dict create tag ${row}_$column slew $slew load $load]
+            incr column
+        }
+        set label $clock-$output-$row
+        lappend jobs [dict merge $base [dict create name $name/$corner_name/$label kind edge row $row \
+            arc [dict create related $clock output $output rises 1] events $events points $points \
+            dir [file join $dir $label] names [sequence_names $cell $events $points] \
+            deck [sequence_deck "$name, $clock to $output, clock slew $slew ns" $subckt $corner $netlist \
+                $cell $events $points]]]
+        incr row
+    }
+
+    # Input energy and capacitance at the load of the capacitance point
+    set events [pin_events $cell]
+    set column [lindex $capacitance_point 1]
+    set points {}
+    set row 0
+    foreach slew $slews {
+        lappend points [dict create tag ${row}_$column slew $slew load [lindex $loads $column]]
+        incr row
+    }
+    lappend jobs [dict merge $base [dict create name $name/$corner_name/pins kind pins \
+        events $events points $points dir [file join $dir pins] names [sequence_names $cell $events $points] \
+        deck [sequence_deck "$name, input energy and charge with $output held" $subckt $corner $netlist \
+            $cell $events $points]]]
+
+    # Setup and hold, one run per entry
+    foreach arc [dict get $cell arcs] {
+        lassign $arc related target type
+        if {$type ni {setup_rising hold_rising}} continue
+        set kind [lindex [split $type _] 0]
+        foreach rises {1 0} {
+            set row 0
+            foreach data_slew $constraint_slews {
+                set column 0
+                foreach clock_slew $constraint_slews {
+                    set constraint [dict create kind $kind rises $rises data_slew $data_slew clock_slew $clock_slew]
+                    set timing [constraint_timing $data_slew $clock_slew]
+                    set label $kind-[expr {$rises ? "rise" : "fall"}]-$row-$column
+                    lappend jobs [dict merge $base [dict create name $name/$corner_name/$label kind constraint \
+                        type $type related $related target $target rises $rises row $row column $column \
+                        low [dict get $timing low] high [dict get $timing high] \
+                        dir [file join $dir $label] names [concat reference [bisection_names] retries] \
+                        deck [constraint_deck $name $subckt $corner $netlist $cell $constraint]]]
+                    incr column
+                }
+                incr row
+            }
+        }
+    }
+
+    # Leakage in every state of the inputs and the stored value
+    set states [cells::assignments [concat [cells::pins $cell input] $state_name]]
+    set names {}
+    for {set index 0} {$index < [llength $states]} {incr index} {
+        lappend names current$index level$index
+    }
+    lappend jobs [dict merge $base [dict create name $name/$corner_name/leakage kind leakage \
+        states $states output $output dir [file join $dir leakage] names $names \
+        deck [leakage_deck $name $subckt $corner $states $netlist [dict get $cell storage] $output]]]
+    return $jobs
+}
+
+# The operating point must hold the stored value that each instance was set to
+proc char::check_states {job values} {
+    variable settle_fraction
+    set cell [cells::cell [dict get $job cell]]
+    set vdd [dict get $job vdd]
+    set index 0
+    foreach state [dict get $job states] {
+        set target [expr {[output_level $cell $state] ? $vdd : 0.0}]
+        set level [dict get $values level$index]
+        if {abs($level - $target) > $settle_fraction * $vdd} {
+            error "state [state_when $cell $state] did not hold in the operating point ($level V, expected $target V)"
+        }
+        incr index
+    }
+}
+
+# A state as Liberty's when, with the stored value named by the output that shows it
+proc char::state_when {cell state} {
+    set state_name [lindex [dict get $cell state] 0]
+    set terms [dict create]
+    dict for {key level} $state {
+        if {$key eq $state_name} {
+            foreach output [cells::pins $cell output] {
+                if {[dict get $cell functions $output] eq $state_name} {
+                    set key $output
+                }
+            }
+        }
+        dict set terms $key $level
+    }
+    return [when $terms]
+}
+
+# Greatest of several rows, entry by entry
+proc char::greatest {rows} {
+    set result {}
+    set index 0
+    foreach value [lindex $rows 0] {
+        foreach row [lrange $rows 1 end] {
+            set value [expr {max($value, [lindex $row $index])}]
+        }
+        lappend result $value
+        incr index
+    }
+    return $result
+}
+
+proc char::sequential_entry {entry cell corner_name corner jobs results} {
+    variable constraint_slews
+    set name [dict get $entry name]
+    set clock [dict get $cell clock]
+    lassign [dict get $cell state] state_name data
+    set output [lindex [cells::pins $cell output] 0]
+    set found [dict create edge {} pins {} constraint {} leakage {}]
+    foreach job $jobs {
+        if {[dict get $job cell] ne $name || [dict get $job corner] ne $corner_name} continue
+        dict lappend found [dict get $job kind] $job
+    }
+    foreach kind {edge pins constraint leakage} {
+        if {![llength [dict get $found $kind]]} {
+            error "$name has no $kind run at $corner_name"
+        }
+    }
+
+    # Leakage
+    set watts [dict create]
+    set job [lindex [dict get $found leakage] 0]
+    set values [dict get $results [dict get $job name]]
+    set index 0
+    foreach state [dict get $job states] {
+        set power [expr {-[dict get $corner vdd] * [dict get $values current$index]}]
+        dict set watts $state $power
+        dict lappend entry leakage [state_when $cell $state] [expr {$power * 1e12}]
+        incr index
+    }
+
+    # CK to Q, row by row
+    set tables [dict create]
+    foreach job [lsort -command {apply {{a b} {expr {[dict get $a row] - [dict get $b row]}}}} [dict get $found edge]] {
+        set pairs [event_leakage $job $watts]
+        set rows [arc_tables $job [dict get $results [dict get $job name]] [list [dict get $pairs 1] [dict get $pairs 2]]]
+        dict for {table row} $rows {
+            dict lappend tables $table {*}$row
+        }
+    }
+
+    # Inputs: each figure is the greatest over the states in which it was taken
+    set job [lindex [dict get $found pins] 0]
+    set figures [pin_figures $job [dict get $results [dict get $job name]] $watts]
+    set pin_figures [dict create]
+    foreach event [dict get $job events] {
+        if {![dict exists $event label]} continue
+        set edge [expr {[dict get $event rises] ? "rise" : "fall"}]
+        set pin [dict get $event pin]
+        set label [dict get $event label]
+        foreach {key figure} [list ${edge}_power energy ${edge}_capacitance capacitance] {
+            set collected {}
+            if {[dict exists $pin_figures $pin $key]} {
+                set collected [dict get $pin_figures $pin $key]
+            }
+            dict set pin_figures $pin $key [linsert $collected end [dict get $figures $label $figure]]
+        }
+    }
+
+    # Setup and hold by pin, type, table, row and column
+    set constraints [dict create]
+    foreach job [dict get $found constraint] {
+        set value [dict get $results [dict get $job name] value]
+        set key [list [dict get $job target] [dict get $job type] [expr {[dict get $job rises] ? "rise" : "fall"}]_constraint]
+        dict set constraints {*}$key [dict get $job row] [dict get $job column] $value
+    }
+
+    # Pins
+    dict for {pin direction} [dict get $cell pins] {
+        set pin_entry [dict create name $pin direction $direction]
+        if {$direction eq "input"} {
+            if {![dict exists $pin_figures $pin]} {
+                error "input $pin of $name has no energy or charge run"
+            }
+            set measured [dict get $pin_figures $pin]
+            set rise [tcl::mathfunc::max {*}[dict get $measured rise_capacitance]]
+            set fall [tcl::mathfunc::max {*}[dict get $measured fall_capacitance]]
+            if {$pin eq $clock} {
+                dict set pin_entry clock true
+            }
+            dict set pin_entry rise_capacitance $rise
+            dict set pin_entry fall_capacitance $fall
+            dict set pin_entry capacitance [expr {($rise + $fall) / 2.0}]
+            dict set pin_entry power [list [dict create \
+                rise_power [greatest [dict get $measured rise_power]] \
+                fall_power [greatest [dict get $measured fall_power]]]]
+            set checks {}
+            if {[dict exists $constraints $pin]} {
+                dict for {type tables_by_edge} [dict get $constraints $pin] {
+                    set check [dict create related $clock type $type]
+                    foreach table {rise_constraint fall_constraint} {
+                        set rows {}
+                        for {set row 0} {$row < [llength $constraint_slews]} {incr row} {
+                            set values {}
+                            for {set column 0} {$column < [llength $constraint_slews]} {incr column} {
+                                if {![dict exists $tables_by_edge $table $row $column]} {
+                                    error "$type $table of $pin in $name has no entry $row $column"
+                                }
+                                lappend values [dict get $tables_by_edge $table $row $column]
+                            }
+                            lappend rows $values
+                        }
+                        dict set check $table $rows
+                    }
+                    lappend checks $check
+                }
+            }
+            dict set pin_entry constraints $checks
+        } else {
+            dict set pin_entry function [dict get $cell functions $pin]
+            if {$pin eq $output} {
+                dict set pin_entry timing [list [dict create related $clock type rising_edge sense non_unate \
+                    cell_rise [dict get $tables cell_rise] cell_fall [dict get $tables cell_fall] \
+                    rise_transition [dict get $tables rise_transition] \
+                    fall_transition [dict get $tables fall_transition]]]
+                dict set pin_entry power [list [dict create related $clock \
+                    rise_power [dict get $tables rise_power] fall_power [dict get $tables fall_power]]]
+            }
+        }
+        dict lappend entry pins $pin_entry
+    }
+    dict set entry ff [dict create variable $state_name next_state $data clocked_on $clock]
+    return $entry
 }
 
 # JOBS
@@ -315,6 +1041,10 @@ proc char::jobs {cell_names corners netlists runs} {
         }
         dict for {corner_name corner} $corners {
             set dir [file join $runs $name $corner_name]
+            if {[dict get $cell kind] eq "sequential"} {
+                lappend jobs {*}[sequential_jobs $name $cell $corner_name $corner $subckt $netlist $dir]
+                continue
+            }
             foreach arc [dict get $cell arcs] {
                 lassign $arc related output
                 set index 0
@@ -346,8 +1076,21 @@ proc char::jobs {cell_names corners netlists runs} {
 # RESULTS
 proc char::read_job {job output} {
     set values [spice::read_results $output [dict get $job names]]
-    if {[dict get $job kind] eq "arc"} {
-        check_levels $job $values
+    switch -- [dict get $job kind] {
+        arc {
+            check_levels $job $values
+        }
+        edge - pins {
+            check_sequence $job $values
+        }
+        leakage {
+            if {[dict exists $job output]} {
+                check_states $job $values
+            }
+        }
+        constraint {
+            dict set values value [constraint_value $job $values]
+        }
     }
     return $values
 }
@@ -367,8 +1110,9 @@ proc char::check_levels {job values} {
     }
 }
 
-# Tables as Liberty wants them, in ns and pJ, for one arc and side state. leakage
-# gives the supply power (W) of the states before and after the related pin rises.
+# Tables as Liberty wants them, in ns and pJ, for one arc and side state, over the job's
+# row or the whole grid. leakage gives, for each of the two windows, the supply power (W)
+# of the states before and after the related pin's edge.
 proc char::arc_tables {job values leakage} {
     variable slews
     variable loads
@@ -376,7 +1120,14 @@ proc char::arc_tables {job values leakage} {
     set rises [dict get $job arc rises]
     set names {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
     set tables [dict create]
+    set rows {}
     for {set row 0} {$row < [llength $slews]} {incr row} {
+        lappend rows $row
+    }
+    if {[dict exists $job row]} {
+        set rows [list [dict get $job row]]
+    }
+    foreach row $rows {
         set line [dict create]
         for {set column 0} {$column < [llength $loads]} {incr column} {
             set tag ${row}_$column
@@ -390,7 +1141,7 @@ proc char::arc_tables {job values leakage} {
                 # Leakage of the old state up to the input's midpoint, of the new one after it.
                 # The rates come from the operating point, because the supply current at the end
                 # of a window still charges inner nodes (some 30 nW in the nand2 stack).
-                lassign [expr {$index == 1 ? $leakage : [lreverse $leakage]}] before after
+                lassign [lindex $leakage [expr {$index - 1}]] before after
                 set internal [expr {$energy - $before * $ramp / 2 - $after * ($span - $ramp / 2)}]
 
                 # The load's charge is integrated on the same time points as the supply's, so
@@ -473,11 +1224,16 @@ proc char::when {state} {
 proc char::library {cell_names corner_name corner jobs results lefs} {
     variable slews
     variable loads
+    variable constraint_slews
     set cells {}
     foreach name $cell_names {
         set cell [cells::cell $name]
         set entry [dict create name $name kind [dict get $cell kind] \
             area [area [file join $lefs $name.lef]] pins {} leakage {}]
+        if {[dict get $cell kind] eq "sequential"} {
+            lappend cells [sequential_entry $entry $cell $corner_name $corner $jobs $results]
+            continue
+        }
         set arc_jobs {}
         set leakage_job ""
         foreach job $jobs {
@@ -530,8 +1286,9 @@ proc char::library {cell_names corner_name corner jobs results lefs} {
                     set sets {}
                     foreach job $arc_jobs {
                         if {[dict get $job arc related] ne $related || [dict get $job arc output] ne $output} continue
+                        set pair [arc_leakage $cell $job $watts]
                         lappend sets [arc_tables $job [dict get $results [dict get $job name]] \
-                            [arc_leakage $cell $job $watts]]
+                            [list $pair [lreverse $pair]]]
                     }
                     if {![llength $sets]} {
                         error "arc $related to $output of $name has no results"
@@ -552,8 +1309,32 @@ proc char::library {cell_names corner_name corner jobs results lefs} {
         }
         lappend cells $entry
     }
-    return [dict create name epochsync_$corner_name vdd [dict get $corner vdd] \
+    set data [dict create name epochsync_$corner_name vdd [dict get $corner vdd] \
         temp [dict get $corner temp] slews $slews loads $loads cells $cells]
+    if {"sequential" in [lmap cell $cells {dict get $cell kind}]} {
+        dict set data constraint_slews $constraint_slews
+    }
+    return $data
+}
+
+proc char::analyses {jobs results} {
+    variable slews
+    variable loads
+    set count 0
+    foreach job $jobs {
+        switch -- [dict get $job kind] {
+            arc {
+                incr count [expr {[llength $slews] * [llength $loads]}]
+            }
+            edge - pins {
+                incr count [llength [dict get $job points]]
+            }
+            constraint {
+                incr count [dict get $results [dict get $job name] trials]
+            }
+        }
+    }
+    return $count
 }
 
 # MAIN
@@ -591,7 +1372,8 @@ proc char::main {arguments} {
         spice::write_text $path [liberty::write $data]
         puts "char: wrote $path"
     }
-    puts "char: [llength $jobs] ngspice runs, [format %.1f [expr {([clock milliseconds] - $begun) / 1000.0}]] s"
+    puts "char: [llength $jobs] ngspice runs with [analyses $jobs $results] transient analyses,\
+        [format %.1f [expr {([clock milliseconds] - $begun) / 1000.0}]] s"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

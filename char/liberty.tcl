@@ -198,6 +198,17 @@ proc liberty::internal_power {cell pin related} {
     return [pick $found "internal power from $related to $pin" $cell]
 }
 
+# The internal power of an input pin, which has no related pin
+proc liberty::pin_power {cell pin} {
+    set found {}
+    foreach group [children [child $cell pin $pin] internal_power] {
+        if {![has_attribute $group related_pin]} {
+            lappend found $group
+        }
+    }
+    return [pick $found "internal power of input $pin" $cell]
+}
+
 proc liberty::numbers {text what} {
     set values {}
     foreach item [split $text ,] {
@@ -210,7 +221,8 @@ proc liberty::numbers {text what} {
     return $values
 }
 
-# A table as a dict of index_1, index_2 and rows, checked for shape
+# A table as a dict of index_1, index_2 and rows, checked for shape. A table over one index
+# has an empty index_2 and one row.
 proc liberty::table {group name} {
     set found [children $group $name]
     if {![llength $found]} {
@@ -218,6 +230,13 @@ proc liberty::table {group name} {
     }
     set table [lindex $found 0]
     set first [numbers [lindex [attribute $table index_1] 0] "index_1 of $name"]
+    if {![has_attribute $table index_2]} {
+        set rows [lmap row [attribute $table values] {numbers $row "a row of $name"}]
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != [llength $first]} {
+            error "$name over one index is not one row of [llength $first] values"
+        }
+        return [dict create index_1 $first index_2 {} rows $rows]
+    }
     set second [numbers [lindex [attribute $table index_2] 0] "index_2 of $name"]
     set rows [lmap row [attribute $table values] {numbers $row "a row of $name"}]
     if {[llength $rows] != [llength $first]} {
@@ -242,7 +261,13 @@ proc liberty::index_of {points value} {
     error "$value is not an index point of {$points}"
 }
 
-proc liberty::value {table first second} {
+proc liberty::value {table first {second ""}} {
+    if {![llength [dict get $table index_2]]} {
+        if {$second ne ""} {
+            error "the table has one index, but a second was given"
+        }
+        return [lindex [dict get $table rows] 0 [index_of [dict get $table index_1] $first]]
+    }
     set row [index_of [dict get $table index_1] $first]
     set column [index_of [dict get $table index_2] $second]
     return [lindex [dict get $table rows] $row $column]
@@ -344,16 +369,40 @@ proc liberty::write {data} {
         "    index_1 ([list_text $slews]);" \
         "    index_2 (\"0, 0.5, 1\");" \
         "  \}"]
+    if {[dict exists $data constraint_slews]} {
+        set constraint_slews [dict get $data constraint_slews]
+        lappend lines "  lu_table_template (constraint_template) \{" \
+            "    variable_1 : constrained_pin_transition;" \
+            "    variable_2 : related_pin_transition;" \
+            "    index_1 ([list_text $constraint_slews]);" \
+            "    index_2 ([list_text $constraint_slews]);" \
+            "  \}" \
+            "  power_lut_template (passive_energy_template) \{" \
+            "    variable_1 : input_transition_time;" \
+            "    index_1 ([list_text $slews]);" \
+            "  \}"
+    } else {
+        set constraint_slews {}
+    }
     lappend lines {*}[table_text normalized_driver_waveform waveform_template $slews {0 0.5 1} $ramp 2]
 
     foreach cell [dict get $data cells] {
-        lappend lines {*}[cell_text $cell $slews $loads]
+        lappend lines {*}[cell_text $cell $slews $loads $constraint_slews]
     }
     lappend lines "\}"
     return "[join $lines \n]\n"
 }
 
-proc liberty::cell_text {cell slews loads} {
+# A table over one index, as the energy of an input pin
+proc liberty::row_text {name template slews values indent} {
+    set pad [string repeat " " $indent]
+    return [list "$pad$name ($template) \{" \
+        "$pad  index_1 ([list_text $slews]);" \
+        "$pad  values ([list_text $values]);" \
+        "$pad\}"]
+}
+
+proc liberty::cell_text {cell slews loads {constraint_slews {}}} {
     set lines [list "  cell ([dict get $cell name]) \{" \
         "    area : [format_number [dict get $cell area]];"]
     if {[dict get $cell kind] eq "tap"} {
@@ -376,17 +425,28 @@ proc liberty::cell_text {cell slews loads} {
     lappend lines "    pg_pin (VDD) \{" "      voltage_name : VDD;" "      pg_type : primary_power;" "    \}" \
         "    pg_pin (VSS) \{" "      voltage_name : VSS;" "      pg_type : primary_ground;" "    \}"
     foreach pin [dict get $cell pins] {
-        lappend lines {*}[pin_text $pin $slews $loads]
+        lappend lines {*}[pin_text $pin $slews $loads $constraint_slews]
+    }
+    if {[dict exists $cell ff]} {
+        set ff [dict get $cell ff]
+        set state_name [dict get $ff variable]
+        lappend lines "    ff (\"$state_name\",\"${state_name}N\") \{" \
+            "      next_state : \"[dict get $ff next_state]\";" \
+            "      clocked_on : \"[dict get $ff clocked_on]\";" \
+            "    \}"
     }
     lappend lines "  \}"
     return $lines
 }
 
-proc liberty::pin_text {pin slews loads} {
+proc liberty::pin_text {pin slews loads {constraint_slews {}}} {
     set lines [list "    pin ([dict get $pin name]) \{" \
-        "      direction : [dict get $pin direction];" \
-        "      related_power_pin : VDD;" \
-        "      related_ground_pin : VSS;"]
+        "      direction : [dict get $pin direction];"]
+    if {[dict exists $pin clock] && [dict get $pin clock]} {
+        lappend lines "      clock : true;"
+    }
+    lappend lines "      related_power_pin : VDD;" \
+        "      related_ground_pin : VSS;"
     if {[dict get $pin direction] eq "input"} {
         foreach key {capacitance rise_capacitance fall_capacitance} {
             lappend lines "      $key : [format_number [dict get $pin $key]];"
@@ -406,7 +466,25 @@ proc liberty::pin_text {pin slews loads} {
         }
         lappend lines "      \}"
     }
+    foreach check [expr {[dict exists $pin constraints] ? [dict get $pin constraints] : {}}] {
+        lappend lines "      timing () \{" \
+            "        related_pin : \"[dict get $check related]\";" \
+            "        timing_type : [dict get $check type];"
+        foreach table {rise_constraint fall_constraint} {
+            lappend lines {*}[table_text $table constraint_template $constraint_slews $constraint_slews \
+                [dict get $check $table] 8]
+        }
+        lappend lines "      \}"
+    }
     foreach power [expr {[dict exists $pin power] ? [dict get $pin power] : {}}] {
+        if {![dict exists $power related]} {
+            lappend lines "      internal_power () \{"
+            foreach table {rise_power fall_power} {
+                lappend lines {*}[row_text $table passive_energy_template $slews [dict get $power $table] 8]
+            }
+            lappend lines "      \}"
+            continue
+        }
         lappend lines "      internal_power () \{" \
             "        related_pin : \"[dict get $power related]\";"
         foreach table {rise_power fall_power} {

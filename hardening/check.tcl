@@ -5,15 +5,29 @@ namespace eval hardening {
     variable outer_strip {ptap 0 ntap 5.04}    ;# centre line of the outer contacts
     variable ring_devices {ptap {nmos hvnmos} ntap {pmos hvpmos}}
 
+    # STORAGE NODES
+    variable node_spacing 1.0                  ;# HR.3 limit, edge to edge
+    variable diffusion_types alldiffnonfet    ;# the kit's alias, diffusion and its contacts
+    variable gate_types allfets
+    variable metal1_types {
+        metal1 pc ndc pdc nsc psc ndic pdic sdic nec ntapc ptapc varc
+        hvndc hvpdc hvnsc hvpsc hvntapc hvptapc hvnec via1
+    }
+
     # RULES, run in this order on every cell
     variable rules {
         HR.1 rule_rings
         HR.2 rule_outer_contacts
+        HR.3 rule_node_spacing
+        HR.4 rule_node_labels
     }
 
+    variable here [file dirname [file normalize [info script]]]
+    variable table {}           ;# cell table, read by read_table
     variable per_um 0           ;# Magic internal units per micron
     variable failures {}
     variable notes {}
+    variable spacings {}        ;# rows of the spacing report
     variable captured ""
 }
 
@@ -83,17 +97,18 @@ proc hardening::span {rect} {
 
 # GEOMETRY FROM MAGIC
 
-# Every tile of the given types in the loaded cell, in internal units. The
-# selection is copied to feedback, one area per tile, and each area is read
-# back through the box. Contacts are seen once on each plane they occupy,
-# hence the de-duplication.
-proc hardening::rects {types} {
+# The cell's bounding box grown by one unit, to put every tile under the box
+proc hardening::cell_box {} {
     select top cell
     lassign [select bbox] x1 y1 x2 y2
     select clear
-    box values [expr {$x1 - 1}] [expr {$y1 - 1}] [expr {$x2 + 1}] [expr {$y2 + 1}]
-    feedback clear
-    select area [join $types ,]
+    return [list [expr {$x1 - 1}] [expr {$y1 - 1}] [expr {$x2 + 1}] [expr {$y2 + 1}]]
+}
+
+# The selection is copied to feedback, one area per tile, and each area is
+# read back through the box. Contacts are seen once on each plane they
+# occupy, hence the de-duplication.
+proc hardening::selected_rects {} {
     set found {}
     quietly {
         select feedback
@@ -106,6 +121,14 @@ proc hardening::rects {types} {
         select clear
     }
     return [lsort -unique $found]
+}
+
+# Every tile of the given types in the loaded cell, in internal units
+proc hardening::rects {types} {
+    box values {*}[cell_box]
+    feedback clear
+    select area [join $types ,]
+    return [selected_rects]
 }
 
 proc hardening::bbox {rects} {
@@ -236,6 +259,179 @@ proc hardening::enclosure {ring inner} {
     return [list $holes $outer]
 }
 
+# SPACING
+
+# Squared distance between the nearest points of two rectangles, diagonal
+# included, so that the limit is compared in whole internal units
+proc hardening::gap {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
+    set dy [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
+    return [expr {$dx * $dx + $dy * $dy}]
+}
+
+proc hardening::piece_gap {a b} {
+    set least ""
+    foreach first $a {
+        foreach second $b {
+            set squared [gap $first $second]
+            if {$least eq "" || $squared < $least} {
+                set least $squared
+            }
+        }
+    }
+    return $least
+}
+
+# The closest two pieces, one from each list, as {squared distance, first
+# piece, second piece}. Of equal distances the earlier pair is kept.
+proc hardening::nearest {first second} {
+    set best {}
+    foreach a $first {
+        foreach b $second {
+            set squared [piece_gap $a $b]
+            if {![llength $best] || $squared < [lindex $best 0]} {
+                set best [list $squared $a $b]
+            }
+        }
+    }
+    return $best
+}
+
+# Connected pieces ordered by the lower left corner of their bounding box,
+# x first, so that ties are settled the same way on every run
+proc hardening::ordered_pieces {rects} {
+    set keyed [lmap part [pieces $rects] {list [bbox $part] $part}]
+    set keyed [lsort -integer -index {0 1} $keyed]
+    set keyed [lsort -integer -index {0 0} $keyed]
+    return [lmap item $keyed {lindex $item 1}]
+}
+
+# Rounded down to the nanometre, so that a spacing under the limit never
+# prints as the limit itself
+proc hardening::distance_um {squared} {
+    variable per_um
+    return [format %.3f [expr {floor(1000.0 * sqrt($squared) / $per_um) / 1000.0}]]
+}
+
+# LABELS AND NETS
+
+# Every label of the cell as {text layer rect}. Magic answers setlabel with
+# each selected label twice, hence the de-duplication, and gives a label's
+# layer only through what, so each label is selected again on its own.
+proc hardening::labels {} {
+    box values {*}[cell_box]
+    select area labels
+    if {![llength [lindex [what -list] 1]]} {
+        select clear
+        return {}
+    }
+    set places {}
+    foreach text [setlabel text] rect [setlabel box] {
+        lappend places [list $text $rect]
+    }
+    select clear
+
+    set found {}
+    foreach place [lsort -unique $places] {
+        lassign $place text rect
+        lassign $rect x1 y1 x2 y2
+        box values [expr {$x1 - 1}] [expr {$y1 - 1}] [expr {$x2 + 1}] [expr {$y2 + 1}]
+        select area labels
+        set layers {}
+        foreach label [lindex [what -list] 1] {
+            if {[lindex $label 0] eq $text} {
+                lappend layers [lindex $label 1]
+            }
+        }
+        select clear
+        if {![llength $layers]} {
+            error "label $text at [span $rect] is not found again under its own box"
+        }
+        foreach layer [lsort -unique $layers] {
+            lappend found [list $text $layer $rect]
+        }
+    }
+    return $found
+}
+
+# A point of the first Metal1 tile under the label. The point is kept inside
+# the tile, because Magic gives a point on a tile's top or right edge to the
+# tile beyond. A label with no width or height may sit on the tile's edge,
+# any other must overlap the tile.
+proc hardening::start_point {label tiles} {
+    lassign $label lx1 ly1 lx2 ly2
+    foreach tile $tiles {
+        lassign $tile tx1 ty1 tx2 ty2
+        set x1 [expr {max($lx1, $tx1)}]
+        set x2 [expr {min($lx2, $tx2)}]
+        set y1 [expr {max($ly1, $ty1)}]
+        set y2 [expr {min($ly2, $ty2)}]
+        if {$x2 < $x1 || $y2 < $y1} continue
+        if {($lx2 > $lx1 && $x2 == $x1) || ($ly2 > $ly1 && $y2 == $y1)} continue
+        return [list [expr {min($x1, $tx2 - 1)}] [expr {min($y1, $ty2 - 1)}]]
+    }
+    return {}
+}
+
+# HR.4 problems of one node's labels, and the start points of its net
+proc hardening::node_labels {node labels metal1} {
+    set own [lsearch -all -inline -exact -index 0 $labels $node]
+    if {![llength $own]} {
+        return [list {{no label in the cell}} {}]
+    }
+    set problems {}
+    set starts {}
+    foreach label $own {
+        lassign $label text layer rect
+        if {$layer ne "metal1"} {
+            lappend problems "label at [span $rect] is on $layer, not Metal1"
+            continue
+        }
+        set start [start_point $rect $metal1]
+        if {![llength $start]} {
+            lappend problems "label at [span $rect] lies on no Metal1 shape"
+            continue
+        }
+        lappend starts $start
+    }
+    return [list $problems $starts]
+}
+
+# Diffusion tiles of the net through a point of Metal1, and the names of the
+# labels on that net. Every other type is deselected. Taking the Metal1 off
+# a contact leaves its diffusion selected, so contacts count as diffusion of
+# the net. A transistor is poly over diffusion in the kit's compose rules and
+# would leave its channel as diffusion, so transistors are deselected first.
+# A second pass must change nothing, which shows that only diffusion is left.
+proc hardening::net_at {point} {
+    variable metal1_types
+    variable diffusion_types
+    variable gate_types
+    set whole [cell_box]
+    lassign $point x y
+    box values $x $y $x $y
+    quietly {select net [join $metal1_types ,]}
+    lassign [what -list] types labels
+    if {![llength $types]} {
+        select clear
+        error "no net at x = [um $x], y = [um $y] um, under a label on Metal1"
+    }
+    set names [lsort -unique [lmap label $labels {lindex $label 0}]]
+    box values {*}$whole
+    select less area $gate_types
+    select less area *,-$diffusion_types
+    set left [lsort [lindex [what -list] 0]]
+    select less area *,-$diffusion_types
+    if {[lsort [lindex [what -list] 0]] ne $left} {
+        select clear
+        error "the net at x = [um $x], y = [um $y] um keeps types other than diffusion"
+    }
+    feedback clear
+    return [list [selected_rects] $names]
+}
+
 # REPORTING
 
 proc hardening::fail {place} {
@@ -246,6 +442,70 @@ proc hardening::fail {place} {
 proc hardening::note {text} {
     variable notes
     lappend notes $text
+}
+
+# CELL TABLE
+
+# The table is sourced in an interpreter of its own, so that nothing in it
+# can replace a Magic command
+proc hardening::read_table {path} {
+    variable table
+    if {![file isfile $path]} {
+        error "cell table $path: no such file"
+    }
+    set reader [interp create]
+    set failed [catch {
+        $reader eval [list source $path]
+        $reader eval {set ::cells::table}
+    } result]
+    interp delete $reader
+    if {$failed} {
+        error "cell table $path: $result"
+    }
+    if {[catch {dict size $result}]} {
+        error "cell table $path: cells::table is not a dict"
+    }
+    set table $result
+}
+
+# Latch pairs and filter nodes of a cell, as {problem latches filters}. No
+# latches key means no latch.
+proc hardening::storage {cell} {
+    variable table
+    if {![dict exists $table $cell]} {
+        return [list "not in the cell table, so its storage nodes are unknown" {} {}]
+    }
+    set entry [dict get $table $cell]
+    if {[catch {dict size $entry}]} {
+        return [list "cell table entry is not a dict" {} {}]
+    }
+    set filters {}
+    if {[dict exists $entry filters]} {
+        set filters [dict get $entry filters]
+        if {![string is list $filters] || "" in $filters} {
+            return [list "filters {$filters} in the cell table is not a list of node names" {} {}]
+        }
+    }
+    if {![dict exists $entry latches]} {
+        if {[llength $filters]} {
+            return [list "the cell table gives filter nodes but no latches" {} {}]
+        }
+        return [list "" {} {}]
+    }
+    set latches [dict get $entry latches]
+    set pairs [expr {[string is list $latches] && [llength $latches] > 0}]
+    if {$pairs} {
+        foreach pair $latches {
+            if {![string is list $pair] || [llength $pair] != 2 || "" in $pair
+                    || [lindex $pair 0] eq [lindex $pair 1]} {
+                set pairs 0
+            }
+        }
+    }
+    if {!$pairs} {
+        return [list "latches {$latches} in the cell table is not a list of node pairs" {} {}]
+    }
+    return [list "" $latches $filters]
 }
 
 # HR.1 RING CONTINUITY AND ENCLOSURE
@@ -348,6 +608,130 @@ proc hardening::rule_outer_contacts {cell} {
     note "both outer strips contacted at [count $sites site]"
 }
 
+# HR.3 STORAGE NODE SPACING
+
+proc hardening::spacing_row {cell pair spacing verdict} {
+    variable spacings
+    variable node_spacing
+    lappend spacings [list $cell $pair $spacing [format %.3f $node_spacing] $verdict]
+}
+
+proc hardening::rule_node_spacing {cell} {
+    variable per_um
+    variable node_spacing
+    variable metal1_types
+    lassign [storage $cell] problem latches
+    if {$problem ne ""} {
+        fail $problem
+        return
+    }
+    if {![llength $latches]} {
+        note "no latch, so HR.3 and HR.4 do not apply"
+        return
+    }
+    set labels [labels]
+    set metal1 [rects $metal1_types]
+    set limit [expr {round($node_spacing * $per_um)}]
+    set limit_um [format %.3f $node_spacing]
+
+    foreach pair $latches {
+        lassign $pair first second
+        set name "$first/$second"
+
+        # NETS FROM THE LABELS
+        set unlabelled {}
+        set nets [dict create]
+        foreach node $pair {
+            lassign [node_labels $node $labels $metal1] problems starts
+            if {[llength $problems]} {
+                lappend unlabelled $node
+                continue
+            }
+            set tiles {}
+            set names {}
+            foreach start $starts {
+                lassign [net_at $start] found on_net
+                lappend tiles {*}$found
+                lappend names {*}$on_net
+            }
+            dict set nets $node [list [ordered_pieces [lsort -unique $tiles]] [lsort -unique $names]]
+        }
+        if {[llength $unlabelled] == 1} {
+            fail "latch $name: not measured, because node $unlabelled fails HR.4"
+        } elseif {[llength $unlabelled]} {
+            fail "latch $name: not measured, because nodes $first and $second fail HR.4"
+        }
+        if {[llength $unlabelled]} {
+            spacing_row $cell $name - fail
+            continue
+        }
+        lassign [dict get $nets $first] first_pieces first_names
+        lassign [dict get $nets $second] second_pieces
+        if {$second in $first_names} {
+            fail "latch $name: $first and $second are one net"
+            spacing_row $cell $name - fail
+            continue
+        }
+        set bare 0
+        foreach node $pair {
+            if {![llength [lindex [dict get $nets $node] 0]]} {
+                fail "latch $name: node $node has no diffusion"
+                set bare 1
+            }
+        }
+        if {$bare} {
+            spacing_row $cell $name - fail
+            continue
+        }
+
+        # LEAST SPACING
+        lassign [nearest $first_pieces $second_pieces] squared near far
+        set spacing [distance_um $squared]
+        if {$squared < $limit * $limit} {
+            fail "latch $name: $first diffusion at [span [bbox $near]] lies $spacing um\
+                from $second diffusion at [span [bbox $far]], under the $limit_um um limit"
+            spacing_row $cell $name $spacing fail
+        } else {
+            note "latch $name $spacing um apart"
+            spacing_row $cell $name $spacing pass
+        }
+    }
+}
+
+# HR.4 STORAGE AND FILTER NODE LABELS
+
+proc hardening::rule_node_labels {cell} {
+    variable metal1_types
+    lassign [storage $cell] problem latches filters
+    if {$problem ne ""} {
+        fail $problem
+        return
+    }
+    if {![llength $latches]} {
+        return
+    }
+    set storage_nodes {}
+    foreach node [concat {*}$latches] {
+        if {$node ni $storage_nodes} {
+            lappend storage_nodes $node
+        }
+    }
+    set labels [labels]
+    set metal1 [rects $metal1_types]
+    foreach {kind nodes} [list storage $storage_nodes filter $filters] {
+        foreach node $nodes {
+            foreach problem [lindex [node_labels $node $labels $metal1] 0] {
+                fail "$kind node $node: $problem"
+            }
+        }
+    }
+    set counted [count [llength $storage_nodes] "storage node"]
+    if {[llength $filters]} {
+        append counted " and [count [llength $filters] {filter node}]"
+    }
+    note "$counted labelled on Metal1"
+}
+
 # CELL LOADING
 
 # Magic's reader takes a missing rect number from the next line and drops a
@@ -441,6 +825,9 @@ proc hardening::check_cell {mag_dir cell} {
     set problem [read_cell $mag_dir $cell]
     if {$problem ne ""} {
         puts "LOAD $cell $problem"
+        foreach pair [lindex [storage $cell] 1] {
+            spacing_row $cell [join $pair /] - fail
+        }
         return 2
     }
     set per_um [internal_scale]
@@ -465,6 +852,18 @@ proc hardening::check_cell {mag_dir cell} {
 
 proc hardening::main {} {
     global env
+    variable here
+    variable spacings
+
+    # The old report goes first, so that a run which stops early leaves none
+    set report ""
+    if {[info exists env(SPACING_REPORT)]} {
+        set report $env(SPACING_REPORT)
+    }
+    if {$report ne ""} {
+        file delete $report
+    }
+
     if {![info exists env(CELLS)] || [llength $env(CELLS)] == 0} {
         puts "ERROR CELLS is empty, no cell to check"
         return 2
@@ -473,9 +872,20 @@ proc hardening::main {} {
         puts "ERROR MAG_DIR is not set"
         return 2
     }
+
+    set table_path [file join [file dirname $here] char cells.tcl]
+    if {[info exists env(CELL_TABLE)] && $env(CELL_TABLE) ne ""} {
+        set table_path $env(CELL_TABLE)
+    }
+    if {[catch {read_table $table_path} message]} {
+        puts "ERROR $message"
+        return 2
+    }
+
     set status 0
     set bad 0
     set cells {}
+    set spacings {}
     foreach cell $env(CELLS) {
         if {$cell ni $cells} {
             lappend cells $cell
@@ -492,6 +902,16 @@ proc hardening::main {} {
         set status [expr {max($status, $result)}]
     }
     puts "hardening: [count [llength $cells] cell] checked, $bad failed"
+
+    if {$report ne ""} {
+        set channel [open $report w]
+        puts $channel [join {cell pair spacing_um limit_um verdict} \t]
+        foreach row $spacings {
+            puts $channel [join $row \t]
+        }
+        close $channel
+        puts "hardening: spacing report $report written, [count [llength $spacings] {node pair}]"
+    }
     return $status
 }
 

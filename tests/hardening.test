@@ -16,16 +16,18 @@ file mkdir $run_root
 
 # MAGIC RUNS
 
-# Runs a Magic Tcl script in a fresh folder of its own, with CELLS, MAG_DIR
-# and CASE_DIR taken from the settings alone. Returns the exit status and
-# the output.
+set run_variables {CELLS MAG_DIR CASE_DIR CELL_TABLE SPACING_REPORT}
+
+# Runs a Magic Tcl script in a fresh folder of its own, with the variables
+# the check and make.tcl read taken from the settings alone. Returns the
+# exit status and the output.
 proc magic_run {name script {settings {}}} {
     global env rcfile run_root
     set folder [file join $run_root $name]
     file delete -force $folder
     file mkdir $folder
     set saved {}
-    foreach variable {CELLS MAG_DIR CASE_DIR} {
+    foreach variable $::run_variables {
         if {[info exists env($variable)]} {
             dict set saved $variable $env($variable)
             unset env($variable)
@@ -44,7 +46,7 @@ proc magic_run {name script {settings {}}} {
         set status [catch {exec {*}$command < /dev/null 2>@1} output options]
     } finally {
         cd $start
-        foreach variable {CELLS MAG_DIR CASE_DIR} {
+        foreach variable $::run_variables {
             unset -nocomplain env($variable)
         }
         dict for {variable value} $saved {
@@ -79,9 +81,12 @@ proc check {name settings} {
     return [join [list $status {*}$lines] \n]
 }
 
+# Case cells are found in the test cell table, which adds them to the product's
+set case_table [file join $cases cell_table.tcl]
+
 proc case_check {cell} {
-    global cases
-    return [check $cell [dict create CELLS $cell MAG_DIR $cases]]
+    global cases case_table
+    return [check $cell [dict create CELLS $cell MAG_DIR $cases CELL_TABLE $case_table]]
 }
 
 # REAL CELLS
@@ -182,6 +187,57 @@ TILES ep_tap pmos same none
 PIECES ep_tap ptap 1
 PIECES ep_tap ntap 1}
 
+# Labels read through Magic are compared with the rlabel lines of each .mag
+test magic-5 {label enumeration matches the files} -body {
+    lassign [magic_script magic-labels [string map [list @CHECK@ $check @REAL@ $real @CASES@ $cases] {
+        set ::hardening_procs_only 1
+        source @CHECK@
+        foreach path {@REAL@/ep_inv_x1 @CASES@/hr4_label_metal2 @CASES@/hr4_filters @CASES@/hr4_label_off_metal} {
+            set channel [open $path.mag r]
+            set from_file {}
+            foreach line [split [read $channel] \n] {
+                if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer a b c d text]} {
+                    lappend from_file [list $text $layer [list $a $b $c $d]]
+                }
+            }
+            close $channel
+            load $path
+            hardening::internal_scale
+            set from_magic [hardening::labels]
+            set same [expr {$from_magic eq [lsort -unique $from_file] ? "same" : "differ"}]
+            puts "LABELS [file tail $path] $same [llength $from_magic]"
+        }
+        exit 0
+    }]] status output
+    join [regexp -all -line -inline {^LABELS .*$} $output] \n
+} -result {LABELS ep_inv_x1 same 4
+LABELS hr4_label_metal2 same 4
+LABELS hr4_filters same 6
+LABELS hr4_label_off_metal same 4}
+
+# The net of A in hr3_through_gate stops at the gate, and in hr3_contact_edge
+# it includes the contact past the diffusion
+test magic-6 {diffusion of a net through Magic's connectivity} -body {
+    lassign [magic_script magic-nets [string map [list @CHECK@ $check @CASES@ $cases] {
+        set ::hardening_procs_only 1
+        source @CHECK@
+        foreach cell {hr3_through_gate hr3_contact_edge hr3_no_diffusion} {
+            load @CASES@/$cell
+            set hardening::per_um [hardening::internal_scale]
+            set metal1 [hardening::rects $hardening::metal1_types]
+            lassign [hardening::node_labels A [hardening::labels] $metal1] problems starts
+            lassign [hardening::net_at [lindex $starts 0]] tiles names
+            set pieces [hardening::pieces $tiles]
+            set places [lmap piece $pieces {hardening::span [hardening::bbox $piece]}]
+            puts "NET $cell [llength $starts] [llength $pieces] {$places} {$names}"
+        }
+        exit 0
+    }]] status output
+    join [regexp -all -line -inline {^NET .*$} $output] \n
+} -result {NET hr3_through_gate 1 1 {{x = 1.000..1.300 um, y = 0.600..0.900 um}} {A}
+NET hr3_contact_edge 1 1 {{x = 1.000..1.350 um, y = 0.600..0.900 um}} {A}
+NET hr3_no_diffusion 1 0 {} {A}}
+
 # GEOMETRY PROCS, in tclsh
 
 set ::hardening_procs_only 1
@@ -229,6 +285,110 @@ test geometry-8 {a device outside the ring, listed in both orders} -body {
         [hardening::enclosure $ring {{120 0 130 10} {40 40 60 60}}]
 } -result {{1 {{120 0 130 10}}} {1 {{120 0 130 10}}}}
 
+test spacing-1 {gap side by side, one above the other, and overlapping} -body {
+    list [hardening::gap {0 0 10 10} {208 0 220 10}] \
+        [hardening::gap {0 0 10 10} {0 210 10 220}] \
+        [hardening::gap {0 0 10 10} {5 5 20 20}] \
+        [hardening::gap {0 0 10 10} {10 0 20 10}]
+} -result {39204 40000 0 0}
+
+test spacing-2 {gap corner to corner is the diagonal, in both orders} -body {
+    list [hardening::gap {0 0 10 10} {151 151 160 160}] [hardening::gap {151 151 160 160} {0 0 10 10}] \
+        [hardening::gap {0 150 10 160} {151 0 160 9}] [hardening::gap {151 0 160 9} {0 150 10 160}]
+} -result {39762 39762 39762 39762}
+
+test spacing-3 {distance in um is rounded down to the nanometre} -body {
+    set hardening::per_um 200
+    lmap squared {40000 39999 39762 39204 0} {hardening::distance_um $squared}
+} -result {1.000 0.999 0.997 0.990 0.000}
+
+# Pieces a1 and a2 of one net, b1 and b2 of the other; a2 to b1 is least
+set a1 {{0 0 10 10}}
+set a2 {{0 100 10 110} {10 100 20 110}}
+set b1 {{250 100 260 110}}
+set b2 {{400 0 410 10}}
+
+test spacing-4 {nearest pieces, the least pair last and first in each list} -body {
+    list [hardening::nearest [list $a1 $a2] [list $b1 $b2]] \
+        [hardening::nearest [list $a2 $a1] [list $b2 $b1]]
+} -result [list [list 52900 $a2 $b1] [list 52900 $a2 $b1]]
+
+test spacing-5 {nearest tile of a piece, first and last} -body {
+    list [hardening::piece_gap {{0 0 10 10} {30 0 40 10}} $b2] \
+        [hardening::piece_gap {{30 0 40 10} {0 0 10 10}} $b2]
+} -result {129600 129600}
+
+test spacing-6 {pieces are ordered by x, then y, whatever the input order} -body {
+    set tiles {{300 0 310 10} {0 50 10 60} {0 0 10 10} {10 0 20 10}}
+    lmap order [list $tiles [lreverse $tiles]] {
+        lmap piece [hardening::ordered_pieces $order] {hardening::bbox $piece}
+    }
+} -result {{{0 0 20 10} {0 50 10 60} {300 0 310 10}} {{0 0 20 10} {0 50 10 60} {300 0 310 10}}}
+
+test spacing-7 {start point of a label inside its Metal1 tile} -body {
+    list [hardening::start_point {5 5 15 15} {{0 0 10 10}}] \
+        [hardening::start_point {10 10 10 10} {{0 0 10 10}}] \
+        [hardening::start_point {10 0 20 10} {{0 0 10 10}}] \
+        [hardening::start_point {11 11 12 12} {{0 0 10 10}}] \
+        [hardening::start_point {5 5 15 15} {{20 20 30 30} {0 0 10 10}}]
+} -result {{5 5} {9 9} {} {} {5 5}}
+
+# CELL TABLE, in tclsh
+
+proc storage_of {entry} {
+    set hardening::table [dict create cell $entry]
+    hardening::storage cell
+}
+
+test table-1 {a latch cell with filter nodes} -body {
+    storage_of {kind sequential latches {{A B} {SA SB}} filters {FA FB BOOST}}
+} -result {{} {{A B} {SA SB}} {FA FB BOOST}}
+
+test table-2 {no latches key means no latch} -body {
+    list [storage_of {kind combinational}] [storage_of {}] [storage_of {filters {}}]
+} -result {{{} {} {}} {{} {} {}} {{} {} {}}}
+
+test table-3 {a cell that is not in the table} -body {
+    set hardening::table {}
+    hardening::storage ep_nothere
+} -result {{not in the cell table, so its storage nodes are unknown} {} {}}
+
+foreach {number entry problem} {
+    4 {latches {}} {latches {} in the cell table is not a list of node pairs}
+    5 {latches {{A}}} {latches {{A}} in the cell table is not a list of node pairs}
+    6 {latches {{A B C}}} {latches {{A B C}} in the cell table is not a list of node pairs}
+    7 {latches {{A A}}} {latches {{A A}} in the cell table is not a list of node pairs}
+    8 {latches {{A B} {SA}}} {latches {{A B} {SA}} in the cell table is not a list of node pairs}
+    9 {filters {FA FB}} {the cell table gives filter nodes but no latches}
+    10 {latches {{A B}} odd} {cell table entry is not a dict}
+} {
+    test table-$number "garbled cell table entry: $entry" -body {
+        storage_of $entry
+    } -result [list $problem {} {}]
+}
+
+# Braces that do not pair up, in the latches and in the filters
+test table-11 {latches that are not a list} -body {
+    storage_of [list latches "\{A B"]
+} -result [list "latches \{\{A B\} in the cell table is not a list of node pairs" {} {}]
+
+test table-12 {filters that are not a list} -body {
+    storage_of [list latches {{A B}} filters "\{FA"]
+} -result [list "filters \{\{FA\} in the cell table is not a list of node names" {} {}]
+
+test table-13 {the product's table reads, and its logic cells hold no latch} -body {
+    hardening::read_table [file join $root char cells.tcl]
+    list [hardening::storage ep_inv_x1] [hardening::storage ep_nand2_x1] [hardening::storage ep_tap] \
+        [lrange [hardening::storage ep_jamb_dff] 0 1]
+} -result {{{} {} {}} {{} {} {}} {{} {} {}} {{} {{A B} {SA SB}}}}
+
+test table-14 {a table file that is missing, or defines no table, or no dict} -body {
+    lmap name {nothere.tcl table_no_cells.tcl table_not_dict.tcl} {
+        catch {hardening::read_table [file join $cases $name]} message
+        string map [list $cases CASES] $message
+    }
+} -result {{cell table CASES/nothere.tcl: no such file} {cell table CASES/table_no_cells.tcl: can't read "::cells::table": no such variable} {cell table CASES/table_not_dict.tcl: cells::table is not a dict}}
+
 proc scan_text {text} {
     global run_root
     set path [file join $run_root scan.mag]
@@ -259,15 +419,15 @@ test scan-4 {a blank line is refused} -body {
 test real-1 {the real ep_inv_x1 has a good ring} -body {
     check real-inv [dict create CELLS ep_inv_x1 MAG_DIR $real]
 } -result {0
-PASS ep_inv_x1 HR.1, HR.2: ptap ring closed around 1 device tile, ntap ring closed around 1 device tile, both outer strips contacted at 4 sites
+PASS ep_inv_x1 HR.1, HR.2, HR.3, HR.4: ptap ring closed around 1 device tile, ntap ring closed around 1 device tile, both outer strips contacted at 4 sites, no latch, so HR.3 and HR.4 do not apply
 hardening: 1 cell checked, 0 failed}
 
 test real-2 {the three real cells pass} -body {
     check real-all [dict create CELLS $real_cells MAG_DIR $real]
 } -result {0
-PASS ep_inv_x1 HR.1, HR.2: ptap ring closed around 1 device tile, ntap ring closed around 1 device tile, both outer strips contacted at 4 sites
-PASS ep_nand2_x1 HR.1, HR.2: ptap ring closed around 2 device tiles, ntap ring closed around 2 device tiles, both outer strips contacted at 5 sites
-PASS ep_tap HR.1, HR.2: ptap ring in one piece with no device, ntap ring in one piece with no device, both outer strips contacted at 1 site
+PASS ep_inv_x1 HR.1, HR.2, HR.3, HR.4: ptap ring closed around 1 device tile, ntap ring closed around 1 device tile, both outer strips contacted at 4 sites, no latch, so HR.3 and HR.4 do not apply
+PASS ep_nand2_x1 HR.1, HR.2, HR.3, HR.4: ptap ring closed around 2 device tiles, ntap ring closed around 2 device tiles, both outer strips contacted at 5 sites, no latch, so HR.3 and HR.4 do not apply
+PASS ep_tap HR.1, HR.2, HR.3, HR.4: ptap ring in one piece with no device, ntap ring in one piece with no device, both outer strips contacted at 1 site, no latch, so HR.3 and HR.4 do not apply
 hardening: 3 cells checked, 0 failed}
 
 # HR.1
@@ -375,6 +535,203 @@ test hr2-8 {abutment box shifted by one site} -body {
 HR.2 hr2_bbox_shifted abutment box: starts at x = 0.480, y = 0.000 um instead of 0, 0
 hardening: 1 cell checked, 1 failed}
 
+# HR.3
+
+test hr3-1 {A and B 0.99 um apart} -body {
+    case_check hr3_gap_0p99
+} -result {1
+HR.3 hr3_gap_0p99 latch A/B: A diffusion at x = 1.000..1.300 um, y = 0.600..0.900 um lies 0.990 um from B diffusion at x = 2.290..2.590 um, y = 0.600..0.900 um, under the 1.000 um limit
+hardening: 1 cell checked, 1 failed}
+
+test hr3-2 {A and B exactly 1.00 um apart pass} -body {
+    case_check hr3_gap_1p00
+} -result {0
+PASS hr3_gap_1p00 HR.1, HR.2, HR.3, HR.4: ptap ring in one piece with no device, ntap ring in one piece with no device, both outer strips contacted at 10 sites, latch A/B 1.000 um apart, 2 storage nodes labelled on Metal1
+hardening: 1 cell checked, 0 failed}
+
+# Both gaps are 0.705 um, so the diagonal is 0.997 um, which a sum of the
+# gaps would pass
+test hr3-3 {corner to corner 0.997 um apart} -body {
+    case_check hr3_diagonal_0p997
+} -result {1
+HR.3 hr3_diagonal_0p997 latch A/B: A diffusion at x = 1.000..1.300 um, y = 0.300..0.600 um lies 0.997 um from B diffusion at x = 2.005..2.305 um, y = 1.305..1.605 um, under the 1.000 um limit
+hardening: 1 cell checked, 1 failed}
+
+# Both gaps are 0.71 um, so the diagonal is 1.004 um, which a check on x or
+# y alone, or on the larger gap, would fail
+test hr3-4 {corner to corner 1.004 um apart} -body {
+    case_check hr3_diagonal_1p004
+} -result {0
+PASS hr3_diagonal_1p004 HR.1, HR.2, HR.3, HR.4: ptap ring in one piece with no device, ntap ring in one piece with no device, both outer strips contacted at 10 sites, latch A/B 1.004 um apart, 2 storage nodes labelled on Metal1
+hardening: 1 cell checked, 0 failed}
+
+test hr3-5 {A's first piece and B's last are the nearest, at 0.95 um} -body {
+    case_check hr3_nearest_first
+} -result {1
+HR.3 hr3_nearest_first latch A/B: A diffusion at x = 2.250..2.550 um, y = 0.600..0.900 um lies 0.950 um from B diffusion at x = 1.000..1.300 um, y = 0.600..0.900 um, under the 1.000 um limit
+hardening: 1 cell checked, 1 failed}
+
+test hr3-6 {A's last piece and B's first are the nearest, at 0.95 um} -body {
+    case_check hr3_nearest_last
+} -result {1
+HR.3 hr3_nearest_last latch A/B: A diffusion at x = 2.500..2.800 um, y = 0.600..0.900 um lies 0.950 um from B diffusion at x = 3.750..4.050 um, y = 0.600..0.900 um, under the 1.000 um limit
+hardening: 1 cell checked, 1 failed}
+
+test hr3-7 {two latches, the closer one first in the table} -body {
+    case_check hr3_pairs_least_first
+} -result {1
+HR.3 hr3_pairs_least_first latch A/B: A diffusion at x = 0.400..0.700 um, y = 0.350..0.650 um lies 0.950 um from B diffusion at x = 1.650..1.950 um, y = 0.350..0.650 um, under the 1.000 um limit
+hardening: 1 cell checked, 1 failed}
+
+test hr3-8 {two latches, the closer one last in the table} -body {
+    case_check hr3_pairs_least_last
+} -result {1
+HR.3 hr3_pairs_least_last latch SA/SB: SA diffusion at x = 0.400..0.700 um, y = 0.350..0.650 um lies 0.950 um from SB diffusion at x = 1.650..1.950 um, y = 0.350..0.650 um, under the 1.000 um limit
+hardening: 1 cell checked, 1 failed}
+
+test hr3-9 {channel of a transistor gated by A, and diffusion beyond it, are not A's} -body {
+    case_check hr3_through_gate
+} -result {0
+PASS hr3_through_gate HR.1, HR.2, HR.3, HR.4: ptap ring closed around 1 device tile, ntap ring in one piece with no device, both outer strips contacted at 10 sites, latch A/B 1.000 um apart, 2 storage nodes labelled on Metal1
+hardening: 1 cell checked, 0 failed}
+
+test hr3-10 {A's contact past its diffusion, 0.99 um from B} -body {
+    case_check hr3_contact_edge
+} -result {1
+HR.3 hr3_contact_edge latch A/B: A diffusion at x = 1.000..1.350 um, y = 0.600..0.900 um lies 0.990 um from B diffusion at x = 2.340..2.640 um, y = 0.600..0.900 um, under the 1.000 um limit
+hardening: 1 cell checked, 1 failed}
+
+test hr3-11 {A labelled on Metal1 that reaches no diffusion} -body {
+    case_check hr3_no_diffusion
+} -result {1
+HR.3 hr3_no_diffusion latch A/B: node A has no diffusion
+hardening: 1 cell checked, 1 failed}
+
+test hr3-12 {A and B joined by Metal1} -body {
+    case_check hr3_one_net
+} -result {1
+HR.3 hr3_one_net latch A/B: A and B are one net
+hardening: 1 cell checked, 1 failed}
+
+test hr3-13 {a cell that is not in the cell table} -body {
+    case_check hr3_not_in_table
+} -result {1
+HR.3 hr3_not_in_table not in the cell table, so its storage nodes are unknown
+HR.4 hr3_not_in_table not in the cell table, so its storage nodes are unknown
+hardening: 1 cell checked, 1 failed}
+
+test hr3-14 {a latch entry with one node} -body {
+    case_check hr3_bad_latches
+} -result {1
+HR.3 hr3_bad_latches latches {{A}} in the cell table is not a list of node pairs
+HR.4 hr3_bad_latches latches {{A}} in the cell table is not a list of node pairs
+hardening: 1 cell checked, 1 failed}
+
+# HR.4
+
+test hr4-1 {no label A} -body {
+    case_check hr4_no_label
+} -result {1
+HR.3 hr4_no_label latch A/B: not measured, because node A fails HR.4
+HR.4 hr4_no_label storage node A: no label in the cell
+hardening: 1 cell checked, 1 failed}
+
+test hr4-2 {label A on Metal2 over A's contact} -body {
+    case_check hr4_label_metal2
+} -result {1
+HR.3 hr4_label_metal2 latch A/B: not measured, because node A fails HR.4
+HR.4 hr4_label_metal2 storage node A: label at x = 1.050..1.250 um, y = 0.650..0.850 um is on metal2, not Metal1
+hardening: 1 cell checked, 1 failed}
+
+test hr4-3 {label A given Metal1 where there is none} -body {
+    case_check hr4_label_off_metal
+} -result {1
+HR.3 hr4_label_off_metal latch A/B: not measured, because node A fails HR.4
+HR.4 hr4_label_off_metal storage node A: label at x = 1.000..1.300 um, y = 1.200..1.400 um lies on no Metal1 shape
+hardening: 1 cell checked, 1 failed}
+
+test hr4-4 {filter nodes labelled} -body {
+    case_check hr4_filters
+} -result {0
+PASS hr4_filters HR.1, HR.2, HR.3, HR.4: ptap ring in one piece with no device, ntap ring in one piece with no device, both outer strips contacted at 10 sites, latch A/B 1.000 um apart, 2 storage nodes and 2 filter nodes labelled on Metal1
+hardening: 1 cell checked, 0 failed}
+
+test hr4-5 {filter node FB without a label} -body {
+    case_check hr4_filter_unlabelled
+} -result {1
+HR.4 hr4_filter_unlabelled filter node FB: no label in the cell
+hardening: 1 cell checked, 1 failed}
+
+# SPACING REPORT
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test report-1 {one line per node pair, none for a cell without a latch} -body {
+    set report [file join $run_root spacing.tsv]
+    set channel [open $report w]
+    puts $channel "stale"
+    close $channel
+    set output [check report [dict create CELLS "hr3_pairs_least_last hr2_no_ptapc hr4_no_label hr3_gap_1p00" \
+        MAG_DIR $cases CELL_TABLE $case_table SPACING_REPORT $report]]
+    list [lindex [split $output \n] 0] [lindex [split $output \n] end] [read_text $report]
+} -result [list 1 "hardening: spacing report [file join $run_root spacing.tsv] written, 4 node pairs" \
+"cell\tpair\tspacing_um\tlimit_um\tverdict
+hr3_pairs_least_last\tA/B\t1.100\t1.000\tpass
+hr3_pairs_least_last\tSA/SB\t0.950\t1.000\tfail
+hr4_no_label\tA/B\t-\t1.000\tfail
+hr3_gap_1p00\tA/B\t1.000\t1.000\tpass
+"]
+
+test report-2 {cells without a latch leave the header alone} -body {
+    set report [file join $run_root spacing-real.tsv]
+    check report-real [dict create CELLS $real_cells MAG_DIR $real SPACING_REPORT $report]
+    read_text $report
+} -result "cell\tpair\tspacing_um\tlimit_um\tverdict\n"
+
+test report-3 {a report that cannot be written} -body {
+    check report-nodir [dict create CELLS hr3_gap_1p00 MAG_DIR $cases CELL_TABLE $case_table \
+        SPACING_REPORT [file join $run_root nodir spacing.tsv]]
+} -match glob -result {2
+PASS hr3_gap_1p00 *
+hardening: 1 cell checked, 0 failed
+ERROR couldn't open "*/nodir/spacing.tsv": no such file or directory}
+
+test report-4 {a stale report is removed when the table cannot be read} -body {
+    set report [file join $run_root spacing-stale.tsv]
+    set channel [open $report w]
+    puts $channel "stale"
+    close $channel
+    set output [check report-stale [dict create CELLS hr3_gap_1p00 MAG_DIR $cases \
+        CELL_TABLE [file join $cases nothere.tcl] SPACING_REPORT $report]]
+    list [string map [list $cases CASES] $output] [file exists $report]
+} -result {{2
+ERROR cell table CASES/nothere.tcl: no such file} 0}
+
+test report-5 {a latch cell that cannot be read has its pairs failed} -body {
+    set report [file join $run_root spacing-load.tsv]
+    set empty [file join $run_root empty]
+    file mkdir $empty
+    lindex [check report-load [dict create CELLS "hr3_pairs_least_first ep_inv_x1" MAG_DIR $empty \
+        CELL_TABLE $case_table SPACING_REPORT $report]] 0
+    read_text $report
+} -result "cell\tpair\tspacing_um\tlimit_um\tverdict
+hr3_pairs_least_first\tA/B\t-\t1.000\tfail
+hr3_pairs_least_first\tSA/SB\t-\t1.000\tfail
+"
+
+# CELL TABLE FILES
+
+test table-15 {the check refuses a table that defines no cells::table} -body {
+    string map [list $cases CASES] [check table-garbled [dict create CELLS hr3_gap_1p00 MAG_DIR $cases \
+        CELL_TABLE [file join $cases table_no_cells.tcl]]]
+} -result {2
+ERROR cell table CASES/table_no_cells.tcl: can't read "::cells::table": no such variable}
+
 # INPUTS THAT CANNOT BE READ
 
 test read-1 {missing .mag} -body {
@@ -432,21 +789,21 @@ if {$build_status == 0} {
 }
 
 test many-1 {failing cell first} -body {
-    check mixed-1 [dict create CELLS "hr2_no_ptapc ep_inv_x1" MAG_DIR $mixed]
+    check mixed-1 [dict create CELLS "hr2_no_ptapc ep_inv_x1" MAG_DIR $mixed CELL_TABLE $case_table]
 } -result {1
 HR.2 hr2_no_ptapc outer ptap strip: no contact at x = 0.720 um
-PASS ep_inv_x1 HR.1, HR.2: ptap ring closed around 1 device tile, ntap ring closed around 1 device tile, both outer strips contacted at 4 sites
+PASS ep_inv_x1 HR.1, HR.2, HR.3, HR.4: ptap ring closed around 1 device tile, ntap ring closed around 1 device tile, both outer strips contacted at 4 sites, no latch, so HR.3 and HR.4 do not apply
 hardening: 2 cells checked, 1 failed}
 
 test many-2 {failing cell last} -body {
-    check mixed-2 [dict create CELLS "ep_inv_x1 hr2_no_ptapc" MAG_DIR $mixed]
+    check mixed-2 [dict create CELLS "ep_inv_x1 hr2_no_ptapc" MAG_DIR $mixed CELL_TABLE $case_table]
 } -result {1
-PASS ep_inv_x1 HR.1, HR.2: ptap ring closed around 1 device tile, ntap ring closed around 1 device tile, both outer strips contacted at 4 sites
+PASS ep_inv_x1 HR.1, HR.2, HR.3, HR.4: ptap ring closed around 1 device tile, ntap ring closed around 1 device tile, both outer strips contacted at 4 sites, no latch, so HR.3 and HR.4 do not apply
 HR.2 hr2_no_ptapc outer ptap strip: no contact at x = 0.720 um
 hardening: 2 cells checked, 1 failed}
 
 test many-3 {unreadable cell among good ones} -body {
-    check mixed-3 [dict create CELLS "ep_inv_x1 ep_nothere" MAG_DIR $mixed]
+    check mixed-3 [dict create CELLS "ep_inv_x1 ep_nothere" MAG_DIR $mixed CELL_TABLE $case_table]
 } -match glob -result {2
 PASS ep_inv_x1 *
 LOAD ep_nothere *: no such file

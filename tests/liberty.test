@@ -70,6 +70,27 @@ set data [dict create name epochsync_typ_1p20V_25C vdd 1.2 temp 25 slews $slews 
         [dict create name Y direction output function "!A" timing [list $timing] power [list $power]]]] \
     [dict create name test_tap kind tap area 2.4192 leakage {} pins {}]]]
 
+# A flop with its own values in every table, so a swapped index or table shows
+set constraint_slews {0.0186 0.3294 1.263}
+proc square {base} {
+    lmap row {0 1 2} {lmap column {0 1 2} {expr {$base + $row * 0.01 + $column * 0.001}}}
+}
+set flop_timing [dict create related CK type rising_edge sense non_unate \
+    cell_rise [rows 3 2 1] cell_fall [rows 3 2 2] rise_transition [rows 3 2 3] fall_transition [rows 3 2 4]]
+set flop [dict create name test_dff kind sequential area 67.7376 \
+    leakage {!D&!CK&!Q 499.5 D&CK&Q 354.25} ff {variable IQ next_state D clocked_on CK} pins [list \
+    [dict create name D direction input capacitance 0.005 rise_capacitance 0.0051 fall_capacitance 0.0049 \
+        constraints [list \
+            [dict create related CK type setup_rising rise_constraint [square 0.1] fall_constraint [square 0.2]] \
+            [dict create related CK type hold_rising rise_constraint [square -0.1] fall_constraint [square -0.2]]] \
+        power [list [dict create rise_power {0.041 0.042 0.055} fall_power {0.047 0.048 0.05}]]] \
+    [dict create name CK direction input clock true capacitance 0.006 rise_capacitance 0.006 fall_capacitance 0.006 \
+        power [list [dict create rise_power {-0.0003 -0.0005 -0.0004} fall_power {0.0101 0.0099 0.0102}]]] \
+    [dict create name Q direction output function IQ timing [list $flop_timing] \
+        power [list [dict create related CK rise_power [rows 3 2 5] fall_power [rows 3 2 6]]]]]]
+set flop_data [dict create name epochsync_typ_1p20V_25C vdd 1.2 temp 25 slews $slews loads $loads \
+    constraint_slews $constraint_slews cells [list $flop]]
+
 # READER
 test read-1 {value at an index point} -body {
     liberty::value [liberty::table [liberty::timing [liberty::cell [liberty::parse $text] cell_a] Y A] cell_rise] 0.0966 0.001
@@ -226,5 +247,77 @@ test write-6 {a table with a missing value cannot be read back} -body {
         [dict create name Y direction output function "!A" timing [list $broken] power [list $power]]]]]]
     liberty::table [liberty::timing [liberty::cell [liberty::parse [liberty::write $short]] test_inv] Y A] cell_rise
 } -returnCodes error -result {cell_rise has a row of 1 values, expected 2}
+
+test write-7 {a flop has its ff group, a clock pin and a rising edge to Q} -body {
+    set cell [liberty::cell [liberty::parse [liberty::write $flop_data]] test_dff]
+    set ff [lindex [liberty::children $cell ff] 0]
+    set timing [liberty::timing $cell Q CK rising_edge]
+    list [dict get $ff args] [liberty::attribute $ff next_state] [liberty::attribute $ff clocked_on] \
+        [liberty::attribute [liberty::child $cell pin CK] clock] [liberty::has_attribute [liberty::child $cell pin D] clock] \
+        [liberty::attribute [liberty::child $cell pin Q] function] [liberty::attribute $timing timing_sense] \
+        [liberty::value [liberty::table $timing cell_fall] 0.0966 0.006]
+} -result {{IQ IQN} D CK true 0 IQ non_unate 2.11}
+
+test write-8 {setup and hold tables are read back at every index point, data slew by clock slew} -body {
+    set cell [liberty::cell [liberty::parse [liberty::write $flop_data]] test_dff]
+    set wrong {}
+    foreach type {setup_rising hold_rising} rise {0.1 -0.1} fall {0.2 -0.2} {
+        set group [liberty::timing $cell D CK $type]
+        if {[liberty::has_attribute $group timing_sense]} {
+            lappend wrong "$type has a sense"
+        }
+        foreach table {rise_constraint fall_constraint} base [list $rise $fall] {
+            set read [liberty::table $group $table]
+            foreach data_slew $constraint_slews row {0 1 2} {
+                foreach clock_slew $constraint_slews column {0 1 2} {
+                    set expected [expr {$base + $row * 0.01 + $column * 0.001}]
+                    if {abs([liberty::value $read $data_slew $clock_slew] - $expected) > 1e-9} {
+                        lappend wrong "$type $table $row $column"
+                    }
+                }
+            }
+        }
+    }
+    set template [liberty::child [liberty::parse [liberty::write $flop_data]] lu_table_template constraint_template]
+    list $wrong [liberty::attribute $template variable_1] [liberty::attribute $template variable_2]
+} -result {{} constrained_pin_transition related_pin_transition}
+
+test write-9 {input pins carry energy over the input slew, with no related pin} -body {
+    set cell [liberty::cell [liberty::parse [liberty::write $flop_data]] test_dff]
+    set clock [liberty::pin_power $cell CK]
+    set data_power [liberty::pin_power $cell D]
+    list [liberty::value [liberty::table $clock fall_power] 0.3294] [liberty::value [liberty::table $data_power rise_power] 0.0186] \
+        [dict get [liberty::table $data_power fall_power] index_2] \
+        [liberty::value [liberty::table [liberty::internal_power $cell Q CK] rise_power] 0.3294 0.001]
+} -result {0.0102 0.041 {} 5.2}
+
+test write-10 {leakage of the flop is per state, with the mean as the cell's} -body {
+    set cell [liberty::cell [liberty::parse [liberty::write $flop_data]] test_dff]
+    list [liberty::attribute $cell cell_leakage_power] [lmap group [liberty::children $cell leakage_power] {
+        liberty::attribute $group when}]
+} -result {426.875 {!D&!CK&!Q D&CK&Q}}
+
+test write-11 {a library without a flop has no constraint or input energy template} -body {
+    set text [liberty::write $data]
+    list [string match *constraint_template* $text] [string match *passive_energy_template* $text] \
+        [string match *clock* $text] [string match {*ff (*} $text]
+} -result {0 0 0 0}
+
+test read-17 {a table over one index is read as one row, and a second index on it fails} -body {
+    set table [liberty::table [liberty::pin_power [liberty::cell [liberty::parse [liberty::write $flop_data]] test_dff] CK] rise_power]
+    list [dict get $table index_1] [liberty::value $table 0.0966] [catch {liberty::value $table 0.0966 0.001} message] $message
+} -result {{0.0186 0.0966 0.3294} -0.0005 1 {the table has one index, but a second was given}}
+
+test read-18 {a table over one index with a value missing fails} -body {
+    set broken [dict replace $flop_data cells [list [dict replace $flop pins [list \
+        [dict create name CK direction input clock true capacitance 0.006 rise_capacitance 0.006 fall_capacitance 0.006 \
+            power [list [dict create rise_power {-0.0003 -0.0005} fall_power {0.0101 0.0099 0.0102}]]]]]]]
+    liberty::table [liberty::pin_power [liberty::cell [liberty::parse [liberty::write $broken]] test_dff] CK] rise_power
+} -returnCodes error -result {rise_power over one index is not one row of 3 values}
+
+test read-19 {the power of an input pin is the group without a related pin} -body {
+    set cell [liberty::cell [liberty::parse [liberty::write $flop_data]] test_dff]
+    list [catch {liberty::pin_power $cell Q} message] $message
+} -result {1 {no internal power of input Q in cell test_dff}}
 
 cleanupTests

@@ -1,5 +1,6 @@
-# Writes the hardening test layouts, each a real cell from layout/ with one
-# small edit, into $CASE_DIR (default: beside this script)
+# Writes the hardening test layouts into $CASE_DIR (default: beside this
+# script). HR.1 and HR.2 cases are real cells from layout/ with one small
+# edit, HR.3 and HR.4 cases are bare template frames with n diffusions.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname [file dirname $here]]]
 set out_dir [expr {[info exists env(CASE_DIR)] ? [file normalize $env(CASE_DIR)] : $here}]
@@ -54,6 +55,53 @@ proc replace_line {lines old new} {
     return [lreplace $lines $index $index $new]
 }
 
+# A frame of the row template from layout/lib.tcl with the given shapes
+proc frame_case {case sites shapes} {
+    global out_dir
+    ep::begin $case $sites
+    uplevel #0 $shapes
+    select top cell
+    save [file join $out_dir $case]
+}
+
+# n diffusion with one centred contact; returns the contact's Metal1 pad
+proc piece {x1 y1 x2 y2} {
+    ep::rect ndiff $x1 $y1 $x2 $y2
+    return [pad ndc [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+proc pad {type xc yc} {
+    ep::cut $type $xc $yc
+    set h [expr {$ep::cut / 2.0 + $ep::metal_over_cut}]
+    set rect [list [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]]
+    ep::rect m1 {*}$rect
+    return $rect
+}
+
+proc node_label {name layer rect} {
+    box {*}[lmap value $rect {ep::fmt $value}]
+    label $name c $layer
+}
+
+# Metal1 from each pad up to a strap at y = 1.20..1.40 joining them all
+proc strap {pads} {
+    foreach pad $pads {
+        lassign $pad x1 y1 x2 y2
+        ep::rect m1 $x1 $y2 $x2 1.40
+    }
+    ep::rect m1 [lindex $pads 0 0] 1.20 [lindex $pads end 2] 1.40
+}
+
+# A at x = 1.00..1.30 um and B at the given x, both 0.30 um wide
+proc latch_pair {b_x1 {labels {A B}}} {
+    set a [piece 1.00 0.60 1.30 0.90]
+    set b [piece $b_x1 0.60 [expr {$b_x1 + 0.30}] 0.90]
+    if {"A" in $labels} {
+        node_label A m1 $a
+    }
+    node_label B m1 $b
+}
+
 # An error in a command-line script would leave Magic to exit with 0
 set failed [catch {
     file mkdir $work $out_dir
@@ -96,6 +144,110 @@ set failed [catch {
     derive hr2_bbox_off_site ep_inv_x1 {property FIXED_BBOX "0 0 1.925 5.04"}
     derive hr2_bbox_wide ep_inv_x1 {property FIXED_BBOX "0 0 2.4 5.04"}
     derive hr2_bbox_shifted ep_inv_x1 {property FIXED_BBOX "0.48 0 2.4 5.04"}
+
+    # HR.3 CASES
+    frame_case hr3_gap_0p99 10 {latch_pair 2.29}
+    frame_case hr3_gap_1p00 10 {latch_pair 2.30}
+    frame_case hr3_diagonal_0p997 10 {
+        node_label A m1 [piece 1.00 0.30 1.30 0.60]
+        node_label B m1 [piece 2.005 1.305 2.305 1.605]
+    }
+    frame_case hr3_diagonal_1p004 10 {
+        node_label A m1 [piece 1.00 0.30 1.30 0.60]
+        node_label B m1 [piece 2.01 1.31 2.31 1.61]
+    }
+
+    # Each net is labelled on its farthest piece, and the nearest pieces are
+    # found through the straps
+    frame_case hr3_nearest_first 12 {
+        set b [lmap x {0.30 1.00} {piece $x 0.60 [expr {$x + 0.30}] 0.90}]
+        set a [lmap x {2.25 3.30 4.40} {piece $x 0.60 [expr {$x + 0.30}] 0.90}]
+        strap $b
+        strap $a
+        node_label B m1 [lindex $b 0]
+        node_label A m1 [lindex $a end]
+    }
+    frame_case hr3_nearest_last 12 {
+        set a [lmap x {0.30 1.40 2.50} {piece $x 0.60 [expr {$x + 0.30}] 0.90}]
+        set b [lmap x {3.75 4.70} {piece $x 0.60 [expr {$x + 0.30}] 0.90}]
+        strap $a
+        strap $b
+        node_label A m1 [lindex $a 0]
+        node_label B m1 [lindex $b end]
+    }
+
+    # Two latches, A/B at 0.95 um and SA/SB at 1.10 um, then the other way
+    foreach {case lower upper} {hr3_pairs_least_first {A B} {SA SB} hr3_pairs_least_last {SA SB} {A B}} {
+        frame_case $case 10 [list apply {{lower upper} {
+            node_label [lindex $lower 0] m1 [piece 0.40 0.35 0.70 0.65]
+            node_label [lindex $lower 1] m1 [piece 1.65 0.35 1.95 0.65]
+            node_label [lindex $upper 0] m1 [piece 0.40 1.25 0.70 1.55]
+            node_label [lindex $upper 1] m1 [piece 1.80 1.25 2.10 1.55]
+        }} $lower $upper]
+    }
+
+    # A transistor with its gate and its left side on A. Its channel, 0.87 um
+    # from B, is not diffusion, and beyond it the diffusion is another net,
+    # 0.55 um from B.
+    frame_case hr3_through_gate 10 {
+        ep::rect ndiff 1.00 0.60 1.75 0.90
+        ep::rect nmos 1.30 0.60 1.43 0.90
+        ep::rect poly 1.30 0.42 1.43 0.60
+        ep::rect poly 1.30 0.90 1.43 1.08
+        ep::rect poly 1.215 1.08 1.515 1.38
+        pad pc 1.365 1.23
+        ep::rect m1 1.02 0.88 1.28 1.30
+        node_label A m1 [pad ndc 1.15 0.75]
+        node_label B m1 [piece 2.30 0.60 2.60 0.90]
+    }
+
+    # A's contact reaches 0.05 um past its diffusion, to 0.99 um from B
+    frame_case hr3_contact_edge 10 {
+        ep::rect ndiff 1.00 0.60 1.30 0.90
+        node_label A m1 [pad ndc 1.27 0.75]
+        node_label B m1 [piece 2.34 0.60 2.64 0.90]
+    }
+
+    frame_case hr3_no_diffusion 10 {
+        ep::rect m1 1.00 0.60 1.30 0.90
+        node_label A m1 {1.00 0.60 1.30 0.90}
+        node_label B m1 [piece 2.30 0.60 2.60 0.90]
+    }
+    frame_case hr3_one_net 10 {
+        set pads [list [piece 1.00 0.60 1.30 0.90] [piece 2.50 0.60 2.80 0.90]]
+        strap $pads
+        node_label A m1 [lindex $pads 0]
+        node_label B m1 [lindex $pads 1]
+    }
+    frame_case hr3_not_in_table 10 {latch_pair 2.30}
+    frame_case hr3_bad_latches 10 {latch_pair 2.30}
+
+    # HR.4 CASES
+    frame_case hr4_no_label 10 {latch_pair 2.30 B}
+    frame_case hr4_label_metal2 10 {
+        latch_pair 2.30 B
+        ep::cut via1 1.15 0.75
+        ep::rect m2 1.05 0.65 1.25 0.85
+        node_label A m2 {1.05 0.65 1.25 0.85}
+    }
+    frame_case hr4_label_off_metal 10 {
+        latch_pair 2.30 B
+        node_label A m1 {1.00 1.20 1.30 1.40}
+    }
+    frame_case hr4_filters 10 {
+        latch_pair 2.30
+        foreach {name x} {FA 1.00 FB 2.30} {
+            ep::rect m1 $x 1.30 [expr {$x + 0.30}] 1.50
+            node_label $name m1 [list $x 1.30 [expr {$x + 0.30}] 1.50]
+        }
+    }
+    frame_case hr4_filter_unlabelled 10 {
+        latch_pair 2.30
+        foreach {name x} {FA 1.00 FB 2.30} {
+            ep::rect m1 $x 1.30 [expr {$x + 0.30}] 1.50
+        }
+        node_label FA m1 {1.00 1.30 1.30 1.50}
+    }
 
     # UNREADABLE FILES
     set channel [open [file join $built ep_inv_x1.mag] r]

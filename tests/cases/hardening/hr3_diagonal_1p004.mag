@@ -1,0 +1,126 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1797738027
+<< checkpaint >>
+rect -2073 -1542 3033 3092
+rect -2025 -2036 2985 -1542
+rect -2000 -2048 2960 -2036
+<< nwell >>
+rect -73 458 1033 1092
+<< ndiff >>
+rect 402 308 462 322
+rect 402 276 416 308
+rect 448 276 462 308
+rect 402 262 462 276
+rect 200 106 260 120
+rect 200 74 214 106
+rect 246 74 260 106
+rect 200 60 260 74
+<< ndiffc >>
+rect 416 276 448 308
+rect 214 74 246 106
+<< ptapdiff >>
+rect -25 350 985 410
+rect -25 36 25 350
+rect 935 36 985 350
+rect -25 16 985 36
+rect -25 -16 32 16
+rect 64 -16 128 16
+rect 160 -16 224 16
+rect 256 -16 320 16
+rect 352 -16 416 16
+rect 448 -16 512 16
+rect 544 -16 608 16
+rect 640 -16 704 16
+rect 736 -16 800 16
+rect 832 -16 896 16
+rect 928 -16 985 16
+rect -25 -36 985 -16
+<< ntapdiff >>
+rect -25 1024 985 1044
+rect -25 992 32 1024
+rect 64 992 128 1024
+rect 160 992 224 1024
+rect 256 992 320 1024
+rect 352 992 416 1024
+rect 448 992 512 1024
+rect 544 992 608 1024
+rect 640 992 704 1024
+rect 736 992 800 1024
+rect 832 992 896 1024
+rect 928 992 985 1024
+rect -25 972 985 992
+rect -25 566 25 972
+rect 935 566 985 972
+rect -25 506 985 566
+<< ptapdiffcont >>
+rect 32 -16 64 16
+rect 128 -16 160 16
+rect 224 -16 256 16
+rect 320 -16 352 16
+rect 416 -16 448 16
+rect 512 -16 544 16
+rect 608 -16 640 16
+rect 704 -16 736 16
+rect 800 -16 832 16
+rect 896 -16 928 16
+<< ntapdiffcont >>
+rect 32 992 64 1024
+rect 128 992 160 1024
+rect 224 992 256 1024
+rect 320 992 352 1024
+rect 416 992 448 1024
+rect 512 992 544 1024
+rect 608 992 640 1024
+rect 704 992 736 1024
+rect 800 992 832 1024
+rect 896 992 928 1024
+<< metal1 >>
+rect 0 1024 960 1056
+rect 0 992 32 1024
+rect 64 992 128 1024
+rect 160 992 224 1024
+rect 256 992 320 1024
+rect 352 992 416 1024
+rect 448 992 512 1024
+rect 544 992 608 1024
+rect 640 992 704 1024
+rect 736 992 800 1024
+rect 832 992 896 1024
+rect 928 992 960 1024
+rect 0 960 960 992
+rect 406 308 458 318
+rect 406 276 416 308
+rect 448 276 458 308
+rect 406 266 458 276
+rect 204 106 256 116
+rect 204 74 214 106
+rect 246 74 256 106
+rect 204 64 256 74
+rect 0 16 960 48
+rect 0 -16 32 16
+rect 64 -16 128 16
+rect 160 -16 224 16
+rect 256 -16 320 16
+rect 352 -16 416 16
+rect 448 -16 512 16
+rect 544 -16 608 16
+rect 640 -16 704 16
+rect 736 -16 800 16
+rect 832 -16 896 16
+rect 928 -16 960 16
+rect 0 -48 960 -16
+<< labels >>
+rlabel metal1 0 -48 960 48 0 VSS
+port 1 nsew ground bidirectional
+rlabel metal1 0 960 960 1056 0 VDD
+port 2 nsew power bidirectional
+rlabel metal1 204 64 256 116 0 A
+rlabel metal1 406 266 458 318 0 B
+<< properties >>
+string FIXED_BBOX 0 0 960 1008
+string LEFclass CORE
+string LEFsite ep_site
+string LEFsymmetry X Y
+<< end >>

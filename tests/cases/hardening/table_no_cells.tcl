@@ -1,0 +1,3 @@
+namespace eval cells {
+    variable kinds {combinational sequential tap tie fill}
+}

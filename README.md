@@ -11,7 +11,7 @@ Cells sit on a guard-ringed row of our own, 5.04 um tall on a 0.48 um site (doc/
 | `make` | builds the library: Magic layouts in build/mag, LEF in build/lef, extracted netlists in build/extracted, Liberty at both corners in build/lib and Verilog in build/verilog |
 | `make test` | builds, runs the hardening rules and the unit tests, then `signoff run signoff/epochsync.toml` on what was built, and prints signoff/pending |
 
-Other targets: `make extract` writes the netlists with `signoff extract`, `make lib` characterises them, `make verilog` writes the models from the committed lib/, `make views` copies the built LEF, Liberty and Verilog over the committed ones, and `make hardening` runs our hardening rules alone. doc/characterisation.md describes the characteriser.
+Other targets: `make extract` writes the netlists with `signoff extract`, `make lib` characterises them, `make verilog` writes the models from the committed lib/, `make views` copies the built LEF, Liberty and Verilog over the committed ones, and `make hardening` runs our hardening rules alone and writes the storage-node spacing report build/hardening/spacing.tsv. doc/characterisation.md describes the characteriser.
 
 ## Tools
 
@@ -29,7 +29,9 @@ Sign-off is `signoff run`, whole. Only a run whose last line is SIGNOFF PASS is 
 
 Liberty is in lib/ at the two corners of the specification, typ_1p20V_25C (tt, 1.20 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C). The Verilog models in verilog/ carry specify delays from the typical Liberty at an input slew of 96.6 ps and a load of 6 fF, and need `iverilog -gspecify` to apply them.
 
-The flip-flops ep_jamb_dff and ep_rsync_dff, the remaining logic, tie and fill cells and the routed block follow in later steps.
+ep_jamb_dff, the baseline flip-flop, has its schematic (cdl/ep_jamb_dff.cdl), a sizing bench on that schematic (bench/sizing/jamb.tcl) and support in the characteriser, the Liberty writer and the Verilog writer. Its layout is not drawn yet, so it is not in the built library, its Liberty or its Verilog models. doc/ep_jamb_dff.md describes the circuit, the sizing and the layout plan.
+
+ep_rsync_dff, the remaining logic, tie and fill cells and the routed block follow in later steps.
 
 ## Layout of the repository
 
@@ -39,11 +41,11 @@ The flip-flops ep_jamb_dff and ep_rsync_dff, the remaining logic, tie and fill c
 | cdl/ | schematics, written as source |
 | char/ | the cell table, the characteriser, and the Liberty and Verilog writers |
 | tools/ | the ngspice worker pool shared by the characteriser and the benches |
-| bench/ | testbenches (sizing of the logic cells) |
+| bench/ | testbenches (sizing of the logic cells and of ep_jamb_dff on its schematic) |
 | lef/ | site LEF and committed cell LEF (equal to the built ones) |
 | lib/ | committed Liberty (equal to the built one within signoff's tolerance) |
 | verilog/ | Verilog models with specify blocks, written from lib/ |
 | hardening/ | our hardening rules, checked in Magic |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | tests/ | tcltest files, our own cases in tests/cases, planted faults in tests/faults |
-| doc/ | row template, characterisation and design review |
+| doc/ | row template, characterisation, the ep_jamb_dff design note and the design review |

@@ -1,6 +1,6 @@
 # Characterisation
 
-Liberty for epochsync is made by our own characteriser, char/characterise.tcl, a tclsh program around ngspice. It reads the netlists that `signoff extract` writes (build/extracted/CELL.spice), because signoff re-simulates the same netlists, and writes one Liberty file per locked corner into build/lib. `make views` copies them to lib/, and the Verilog models are written from the committed lib/. The cell table char/cells.tcl gives each cell's pins, function, kind and arcs, and every tool that needs them reads it.
+Liberty for epochsync is made by our own characteriser, char/characterise.tcl, a tclsh program around ngspice. It reads the netlists that `signoff extract` writes (build/extracted/CELL.spice), because signoff re-simulates the same netlists, and writes one Liberty file per locked corner into build/lib. `make views` copies them to lib/, and the Verilog models are written from the committed lib/. The cell table char/cells.tcl gives each cell's pins, function, kind and arcs, and for a flip-flop its clock, its state variable with the input that sets it, and the level of each storage node in each state. Every tool that needs them reads it.
 
 ## Corners
 
@@ -56,6 +56,54 @@ fall_power is slightly negative at fast input edges (down to -0.8 fJ for ep_inv_
 
 ep_tap has area, supplies, dont_touch and dont_use only.
 
+## Flip-flops
+
+ep_jamb_dff is characterised on the same netlist, grid, thresholds and straight-ramp inputs as the combinational cells. Its Liberty cell holds an ff group (IQ, next state D, clocked on CK), Q with function IQ, and CK with `clock : true`.
+
+| Figure | Liberty | Index | Runs per corner |
+|---|---|---|---|
+| CK to Q delay, transition and energy | rising_edge timing (non_unate) and internal_power on Q, related to CK | clock slew by load, 5 by 5 | 5, one per clock slew |
+| setup | setup_rising timing on D, rise_constraint and fall_constraint | data slew by clock slew, 3 by 3 | 18, one per entry |
+| hold | hold_rising timing on D, rise_constraint and fall_constraint | data slew by clock slew, 3 by 3 | 18, one per entry |
+| input capacitance and energy of CK and D | capacitance, internal_power without related pin | input slew | 1 |
+| leakage | leakage_power per state of D, CK and Q | | 1 |
+
+### CK to Q
+
+At each grid point 0 is clocked in first, D rises while CK is low, and the next rising edge of CK makes Q rise. D then falls, and the edge after that makes Q fall. D settles at least 1 ns before each measured edge. A window in which Q switches lasts as long as for the combinational arcs, and every other window lasts the ramp plus 1 ns. Q must sit within 0.2 % of its rail at the end of every window. The energy of the measured windows is taken as for the combinational arcs, less the leakage of the states before and after the clock edge and, where Q rises, less VDD times the load's charge.
+
+### Setup and hold
+
+The constraint tables use the fastest, middle and slowest slew of the grid, 0.0186, 0.3294 and 1.263 ns, for D (index_1) and for CK (index_2). rise_constraint is for D rising and fall_constraint for D falling.
+
+| Figure | Offset, between 50 % points | Passes when |
+|---|---|---|
+| setup | D before CK | Q takes the new value |
+| hold | D after CK, D having held the captured value since long before | Q keeps the captured value |
+
+In both cases Q must also cross 50 % no later than 1.10 times the reference CK-to-Q after the 50 % point of CK, stay on that side until the end of the run, and end within 10 % of its rail. The reference is the CK-to-Q of the same run with D at the far end of the bracket. The entry is the least passing offset, found by bisection to 1 ps, so it may be negative.
+
+Every constraint run and its reference drive 1 fF, the lightest load of the grid. Near the edge the extra delay comes from the master resolving late and hardly depends on the load, whereas the reference grows with it, so 10 % of the reference at 1 fF is the tightest bound and the entries hold at every heavier load.
+
+Each entry is one ngspice run. The stored value is clocked in by a pulse with the fastest ramp of the grid, and for hold D then moves to the captured value with that ramp, so only the measured edges have the entry's slews. At the far end of the bracket D's ramp ends 0.6 ns before the clock ramp starts (setup) or starts 0.6 ns after it ends (hold). At the near end D's ramp lies 0.2 ns on the wrong side of the clock ramp, so the flop keeps its stored value. The run tries both ends and then halves the bracket in a control loop (alterparam, reset, tran, meas), on whole picoseconds, so every offset is exact in the deck. Q is watched until 0.5 ns after the last ramp of each trial.
+
+The reader fails the run, with its own message, when the far end fails or the near end passes (the bracket does not hold the edge), when the final bracket is wider than 1 ps, when the edge lies at either end of the bracket, and when a result is missing or not a number. ngspice can abandon a trial with "timestep too small" at a breakpoint of D. This happened once in an earlier form of these decks (typ, setup of D falling at the fastest slews, remaining step 1.6e-24 s), and its missing result was read as a fail. Such a trial now runs once more with a largest step 20 % smaller, and the run reports how many trials needed that.
+
+Near the edge the CK-to-Q grows gradually before capture fails. The sweep of the second opinion below (typ, data and clock slew 18.6 ps, 1 fF) shows it.
+
+| Case | Entry | 30 % short of the entry | CK-to-Q there | Q fails to capture from |
+|---|---|---|---|---|
+| setup, D rising | 139 ps | 97 ps | about 1.44 times the reference | 70 ps and less |
+| hold, D falling | -60 ps | -78 ps | about 1.20 times the reference | -120 ps and less |
+
+The arcs check in signoff's help on models wants the cell to work at each setup and hold and to be disturbed 30 % short of it. Under a push-out criterion like ours the table shows a clear disturbance there, but Q still takes the right value, so a check that counted only a wrong value would see none. signoff has not been run on ep_jamb_dff yet.
+
+### Inputs and leakage
+
+The input run holds Q throughout. It measures CK rising and falling with D and Q both 0 and both 1, and D rising and falling with CK high and with CK low, at each grid slew and 6 fF. Each energy entry and each capacitance is the greatest over these states. The capacitance is taken from the input charge at 96.6 ps, as for the combinational cells. With CK low a change of D flips the master against its cross-coupled pair, so D's energy is then 50 to 120 fJ at typ, against at most 11 fJ with CK high.
+
+Leakage is solved for all eight states of D, CK and the stored value in one operating point, one instance each. .nodeset holds the storage nodes A, B, SA and SB at their levels from the cell table for the first solution. The run fails if an instance's Q is not within 0.2 % of the level of its state. In Liberty the stored value appears in the when strings as Q.
+
 ## Checks of the characteriser
 
 signoff's arcs check re-simulates delay and transition at grid points and bends, pin capacitance, leakage per state and the sum of rise and fall energy. It does not see how the energy is split between the edges, and it takes the other figures only within 1.35 times. tests/char.test therefore characterises two switch-level cells in tests/cases/char/ideal, whose figures follow from their elements. Each has a 5 kohm pull-up, a 10 kohm pull-down, 2 fF on the output, 3 fF on the input and a 1 Mohm leak that conducts in one input state.
@@ -73,9 +121,28 @@ The inverter and the buffer have opposite senses and opposite leaking states, so
 
 The characteriser also refuses, before any run, a netlist port that is neither a pin of the cell table nor a supply (it would be left floating), a function with operands side by side, and a corner name given twice.
 
+For flip-flops the cell table check refuses an arc of an unknown type, a clock that is not an input, a state set from no input or from the clock, and a sequential arc in a combinational cell or the reverse. tests/char.test runs the control loop of the bisection in ngspice on a source whose level is the offset, with edges inside the bracket, below it, above it and beside its far end, and gives the reader brackets just past 1 ps wide, logs with a result missing or garbled, and fake results for every run of ep_jamb_dff, to see each constraint entry land at its own index point.
+
+### Second opinion
+
+char/crosscheck.tcl checks one setup, one hold and the CK-to-Q of the typical Liberty with its own decks on the same netlist. Each offset is a plain transient whose Q is written out by wrdata, and Tcl finds the crossings and decides pass or fail with the same definition. The offset is swept in 10 ps steps over -100 to 400 ps (setup) and -300 to 200 ps (hold), then in 1 ps steps over the 10 ps below the least passing step. The reference is the run at 1000 ps. tests/crosscheck.test checks its reading of the waveforms and its decision, with a CK-to-Q at and just past 1.10 times the reference.
+
+The figures below are from `tclsh char/crosscheck.tcl -netlist /tmp/jamb-dev/netlists/ep_jamb_dff.spice -lib /tmp/jamb-dev/out/epochsync_typ_1p20V_25C.lib`, on the Liberty of the run named under Results, at typ. It made 123 transient analyses and took 124 s with three workers.
+
+| Figure | Point | Characteriser | Second opinion |
+|---|---|---|---|
+| setup, D rising | data and clock slew 18.6 ps, 1 fF | 139 ps | 140 ps |
+| hold, D falling | data and clock slew 18.6 ps, 1 fF | -60 ps | -61 ps |
+| CK to Q, rise | clock slew 96.6 ps, 6 fF | 193.1 ps | 193.1 ps |
+| CK to Q, fall | clock slew 96.6 ps, 6 fF | 198.0 ps | 198.0 ps |
+
+At this point the setup of D falling is 126 ps and the hold of D rising -68 ps, so a swapped edge would move the comparison by 8 to 13 ps, a factor of 2 by 30 ps or more and a swapped sign of hold by 120 ps, all well beyond the 1 ps seen.
+
 ## Verilog
 
 char/verilog.tcl writes one model per cell from the committed typical Liberty. Each output is a continuous assignment of its Liberty function. Each arc gets a specify path whose rise and fall delays are the cell_rise and cell_fall entries at slew 96.6 ps and load 6 fF, both index points, so the value lies inside its table's range. Icarus applies the paths with `-gspecify`.
+
+A flip-flop model stores D on the rising edge of CK and makes its state unknown when the notifier changes. Its path `(posedge CK => (Q +: D))` takes the CK-to-Q entries at the same point. `$setuphold` takes setup and hold at a data and clock slew of 329.4 ps, the middle index point of the constraint tables, each the greater of its rise and fall constraint, so each lies inside its tables' range. tests/verilog.test simulates the model with Icarus, which shows capture on the rising edge only and the CK-to-Q delays of the specify path. Icarus Verilog 13.0 compiles the timing check but does not run it, so a violation leaves the notifier untouched there (Known misses, verilog.test).
 
 ## Results
 
@@ -100,6 +167,14 @@ The table below is part of the output of `tclsh char/kit_compare.tcl`, which rea
 
 The delays of ep_inv_x1 are within 11 % of the kit's inverter at typ. ep_nand2_x1 falls up to 20 % faster than the kit's nand2 except from pin A at the lightest point (9 % slower), and rises 15 to 60 % slower, as its sizing chose (bench/sizing/results.md). Its rise from pin A is the slower of the two, because A drives the n device next to VSS, so the pull-up must also charge the node between the n devices.
 
+ep_jamb_dff has no layout yet, so its figures come from a development netlist, the schematic with each M card rewritten as an X card and no wiring capacitance (MD5 of the schematic abbd56cf8f9ce64a87807185d5bcdc67), and a stand-in LEF of 13.44 by 5.04 um. The run was `tclsh char/characterise.tcl -cells ep_jamb_dff -netlists /tmp/jamb-dev/netlists -lef /tmp/jamb-dev/lef -runs /tmp/jamb-dev/runs -out /tmp/jamb-dev/out -jobs 3` at both corners, on the 8-core machine, which other work shared.
+
+| Runs | Transient analyses | Wall time | CPU time |
+|---|---|---|---|
+| 86 (43 per corner) | 1009 | 8 min 3 s | 1413 s |
+
+The constraint runs take 949 of the analyses, 11 to 15 per entry, and 73 % of the simulated time points. No trial needed a second try. No run with eight workers was made, and 1413 s of CPU over eight workers would be about 3 min. OpenSTA read both Liberty files without a warning, and Yosys read both. The second opinion above is from the typical file of this run.
+
 ## Not yet characterised
 
-Sequential arcs, setup, hold and the 3 by 3 constraint tables come with ep_jamb_dff. Liberty exists only at the two locked corners. Lower supplies are reached through the spec rows, not through Liberty.
+The minimum pulse width of CK is not characterised, and the figures of ep_jamb_dff will change once `signoff extract` writes its netlist from the layout. Liberty exists only at the two locked corners. Lower supplies are reached through the spec rows, not through Liberty.

@@ -68,7 +68,21 @@ These are our own rules. `make hardening` checks them with hardening/check.tcl o
 | HR.4 | Every storage and filter node is labelled on Metal1 in the cell. |
 | HR.5 | In the routed block, the outer ptap and ntap strips of every row run unbroken from one end cap to the other. |
 
-HR.1 and HR.2 are checked now. HR.3 and HR.4 come with ep_jamb_dff, the first cell with a latch, and HR.5 with the routed block.
+HR.1 to HR.4 are checked now, and HR.5 comes with the routed block.
+
+The storage node pairs and filter nodes of a cell are read from the `latches` and `filters` keys of its entry in the cell table, char/cells.tcl (another table file can be named in CELL_TABLE). A cell without a `latches` key holds no latch, so HR.3 and HR.4 do not apply, and its PASS line says so. A cell that is not in the table fails both rules, and so does an entry whose `latches` is not a list of node pairs.
+
+HR.4 fails a node that has no label, a label on another layer than Metal1, or a Metal1 label that lies on no Metal1 shape. HR.3 starts from each node's Metal1 labels and follows Magic's connectivity. The diffusion of that net is kept, which includes the area of every diffusion contact but not the channel of a transistor. The least distance between a piece of one node's diffusion and a piece of the other's is measured edge to edge, the diagonal included, on Magic's internal grid without rounding, and is printed rounded down to the nanometre. Exactly 1.000 um passes. A pair is not measured, and fails, when either node fails HR.4, when the two nodes are one net, or when a node has no diffusion.
+
+`make hardening` also writes build/hardening/spacing.tsv, the path given in SPACING_REPORT. It is tab-separated, with a header line and then one line per cell and node pair in the order of CELLS and of the table. A cell without a latch writes no line, a pair that could not be measured (also in a cell that could not be read) is failed, and a run that stops early leaves no report.
+
+| Column | Contents |
+|---|---|
+| cell | cell name |
+| pair | node pair as in the table (A/B) |
+| spacing_um | least spacing in um, or - when the pair could not be measured |
+| limit_um | 1.000 |
+| verdict | pass or fail |
 
 ## Cells on the template
 

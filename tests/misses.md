@@ -4,8 +4,14 @@ A known miss is a test case that fails today. It stays in its test file under th
 
 ## hardening.test
 
-There are no known misses. Each fault layout in tests/cases/hardening fails the rule it was made for, and the three real cells pass.
+There are no known misses. Each fault layout in tests/cases/hardening fails the rule it was made for, the HR.3 layouts at or just past the limit pass, and the three real cells pass.
 
-## char.test, liberty.test, verilog.test, compare.test and ngspice.test
+## char.test, crosscheck.test, liberty.test, compare.test, ngspice.test and sizing.test
 
 There are no known misses. The switch-level cells of tests/cases/char/ideal meet their hand figures within the tolerances that doc/characterisation.md gives.
+
+## verilog.test
+
+| Case | Cause |
+|---|---|
+| sim-2, a setup violation toggles the notifier and makes Q unknown | Icarus Verilog 13.0 parses $setuphold but runs no timing check ("Timing checks are not supported"), so the notifier stays x and Q takes D. Passing the case needs a simulator that runs timing checks. |
