@@ -127,7 +127,7 @@ For flip-flops the cell table check refuses an arc of an unknown type, a clock t
 
 char/crosscheck.tcl checks one setup, one hold and the CK-to-Q of the typical Liberty with its own decks on the same netlist. Each offset is a plain transient whose Q is written out by wrdata, and Tcl finds the crossings and decides pass or fail with the same definition. The offset is swept in 10 ps steps over -100 to 400 ps (setup) and -300 to 200 ps (hold), then in 1 ps steps over the 10 ps below the least passing step. The reference is the run at 1000 ps. tests/crosscheck.test checks its reading of the waveforms and its decision, with a CK-to-Q at and just past 1.10 times the reference.
 
-The figures below are from `tclsh char/crosscheck.tcl -netlist /tmp/jamb-dev/netlists/ep_jamb_dff.spice -lib /tmp/jamb-dev/out/epochsync_typ_1p20V_25C.lib`, on the Liberty of the run named under Results, at typ. It made 123 transient analyses and took 124 s with three workers.
+The figures below are from `tclsh char/crosscheck.tcl -netlist DEV/netlists/ep_jamb_dff.spice -lib DEV/out/epochsync_typ_1p20V_25C.lib`, where DEV is the scratch folder of the run named under Results, on its typical Liberty. It made 123 transient analyses and took 124 s with three workers.
 
 | Figure | Point | Characteriser | Second opinion |
 |---|---|---|---|
@@ -167,7 +167,7 @@ The table below is part of the output of `tclsh char/kit_compare.tcl`, which rea
 
 The delays of ep_inv_x1 are within 11 % of the kit's inverter at typ. ep_nand2_x1 falls up to 20 % faster than the kit's nand2 except from pin A at the lightest point (9 % slower), and rises 15 to 60 % slower, as its sizing chose (bench/sizing/results.md). Its rise from pin A is the slower of the two, because A drives the n device next to VSS, so the pull-up must also charge the node between the n devices.
 
-ep_jamb_dff has no layout yet, so its figures come from a development netlist, the schematic with each M card rewritten as an X card and no wiring capacitance (MD5 of the schematic abbd56cf8f9ce64a87807185d5bcdc67), and a stand-in LEF of 13.44 by 5.04 um. The run was `tclsh char/characterise.tcl -cells ep_jamb_dff -netlists /tmp/jamb-dev/netlists -lef /tmp/jamb-dev/lef -runs /tmp/jamb-dev/runs -out /tmp/jamb-dev/out -jobs 3` at both corners, on the 8-core machine, which other work shared.
+ep_jamb_dff has no layout yet, so its figures come from a development netlist, the schematic with each M card rewritten as an X card and no wiring capacitance (MD5 of the schematic abbd56cf8f9ce64a87807185d5bcdc67), and a stand-in LEF of 13.44 by 5.04 um. The run was `tclsh char/characterise.tcl -cells ep_jamb_dff -netlists DEV/netlists -lef DEV/lef -runs DEV/runs -out DEV/out -jobs 3` at both corners, with DEV a scratch folder outside the repository, on the 8-core machine, which other work shared.
 
 | Runs | Transient analyses | Wall time | CPU time |
 |---|---|---|---|
