@@ -161,6 +161,17 @@ proc char::node {pin} {
     return [string tolower $pin]
 }
 
+# Each port on a node of its own name, the supplies on vdd and vss
+proc char::nets {pins} {
+    set nets [dict create VDD vdd VSS vss]
+    foreach pin $pins {
+        if {$pin ni {VDD VSS}} {
+            dict set nets $pin [node $pin]
+        }
+    }
+    return $nets
+}
+
 proc char::window {slew load} {
     variable settle_base
     variable settle_per_farad
@@ -190,12 +201,7 @@ proc char::arc_deck {name subckt corner arc state netlist} {
     lappend lines ".param vdd=[spice::number $vdd] ramp=1e-11 cload=1e-15 t2=1e-9" \
         "VVDD vdd 0 {vdd}" "VVSS vss 0 0" \
         "VIN [node $related] 0 PWL(0 0 [spice::number $start] 0 {[spice::number $start]+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)"
-    set nets [dict create VDD vdd VSS vss]
-    foreach pin $pins {
-        if {$pin ni {VDD VSS}} {
-            dict set nets $pin [node $pin]
-        }
-    }
+    set nets [nets $pins]
     dict for {pin level} $state {
         lappend lines "VSIDE_[string toupper $pin] [node $pin] 0 [expr {$level ? "{vdd}" : 0}]"
     }
@@ -441,12 +447,7 @@ proc char::sequence_deck {title subckt corner netlist cell events points} {
     }
     set lines [header $title $corner $netlist]
     lappend lines ".param $parameters" "VVDD vdd 0 {vdd}" "VVSS vss 0 0"
-    set nets [dict create VDD vdd VSS vss]
-    foreach pin $pins {
-        if {$pin ni {VDD VSS}} {
-            dict set nets $pin [node $pin]
-        }
-    }
+    set nets [nets $pins]
     foreach input [cells::pins $cell input] {
         set wave [list 0 0]
         set index 0
@@ -690,12 +691,7 @@ proc char::constraint_deck {name subckt corner netlist cell constraint} {
     lappend lines ".param vdd=[spice::number $vdd] offset=0" "VVDD vdd 0 {vdd}" "VVSS vss 0 0" \
         "VIN_[string toupper $clock] [node $clock] 0 PWL([join $clock_wave])" \
         "VIN_[string toupper $data] [node $data] 0 PWL($wave)"
-    set nets [dict create VDD vdd VSS vss]
-    foreach pin $pins {
-        if {$pin ni {VDD VSS}} {
-            dict set nets $pin [node $pin]
-        }
-    }
+    set nets [nets $pins]
     lappend lines [spice::instance DUT $cell_name $pins $nets] \
         "CLOAD [node $output] 0 [spice::number [expr {$constraint_load * 1e-12}]]" \
         ".option $options" "" ".control" "set retries = 0"
