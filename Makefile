@@ -1,4 +1,4 @@
-CELLS := ep_inv_x1 ep_nand2_x1 ep_tap
+CELLS := ep_inv_x1 ep_nand2_x1 ep_tap ep_jamb_dff
 CONFIG := signoff/epochsync.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)

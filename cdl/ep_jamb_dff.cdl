@@ -2,9 +2,9 @@
 *.PININFO D:I CK:I Q:O VDD:B VSS:B
 * CLOCKS: CKN closes the master; CKS and CKD open the slave, CKD through a pass gate that is
 * always on, so both slave clocks are one stage from CK and both Q edges see three stages
-MN0 CKN CK VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MN0 CKN CK VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
 MP0 CKN CK VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
-MN1 CKS CK VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MN1 CKS CK VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
 MP1 CKS CK VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 MN2 CK VDD CKD VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 MP2 CK VSS CKD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1

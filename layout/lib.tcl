@@ -232,3 +232,146 @@ proc ep::finish {ports} {
     file mkdir $out_dir
     save [file join $out_dir $cell]
 }
+
+# STRIPS AND WIRING, for cells with more than one device on a strip
+
+# A row of devices on one diffusion strip from y1 to y2, the first contact centred
+# on x0. Items are {c NAME ?DX? ?CUTS?} for a contact column and {g NAME ?DX?} for a
+# gate. DX is the distance from the previous item's centre: by default 0.255 between
+# a gate and a contact, and 0.48 between two gates, which leaves an uncontacted
+# diffusion between them. CUTS is the y range {low high} of a contact's cuts when
+# they do not fill the finger. Gates get an end cap at both ends; pads and bus
+# extensions are drawn apart. Returns NAME -> x, and NAME.metal -> the y range of
+# a contact's Metal1.
+proc ep::strip {type y1 y2 x0 items} {
+    variable cut
+    variable gate_length
+    variable endcap
+    set contact_type [dict get {ndiff ndc pdiff pdc} $type]
+    set places [dict create]
+    set x $x0
+    set previous ""
+    foreach item $items {
+        lassign $item kind name dx cuts
+        if {$previous eq ""} {
+            if {$kind ne "c"} {
+                error "a strip must start with a contact"
+            }
+            set dx 0
+        } elseif {$dx eq ""} {
+            set dx [expr {$kind eq "g" && $previous eq "g" ? 0.48 : 0.255}]
+        }
+        if {$kind eq "c" && $previous eq "c"} {
+            error "contact $name must follow a gate"
+        }
+        if {[dict exists $places $name]} {
+            error "strip item $name is named twice"
+        }
+        set x [expr {$x + $dx}]
+        dict set places $name $x
+        switch -- $kind {
+            c {
+                if {$cuts eq ""} {
+                    set cuts [list [expr {$y1 + 0.07}] [expr {$y2 - 0.07}]]
+                }
+                dict set places $name.metal [contact_column $contact_type $x {*}$cuts]
+            }
+            g {
+                set g [expr {$gate_length / 2.0}]
+                rect poly [expr {$x - $g}] [expr {$y1 - $endcap}] [expr {$x + $g}] [expr {$y2 + $endcap}]
+            }
+            default {
+                error "unknown strip item '$item'"
+            }
+        }
+        set previous $kind
+    }
+    if {$previous ne "c"} {
+        error "a strip must end with a contact"
+    }
+    set h [expr {$cut / 2.0 + 0.07}]
+    rect $type [expr {$x0 - $h}] $y1 [expr {$x + $h}] $y2
+    return $places
+}
+
+# Poly pad of a gate at x, above an n finger that ends at y or below a p finger that
+# starts at y, with its contact unless told otherwise. Returns the pad's centre.
+proc ep::pad {kind x y {contact 1}} {
+    variable pad
+    variable pad_gap
+    variable gate_length
+    set g [expr {$gate_length / 2.0}]
+    if {$kind eq "n"} {
+        set low [expr {$y + $pad_gap}]
+        set high [expr {$low + $pad}]
+        rect poly [expr {$x - $g}] $y [expr {$x + $g}] $low
+    } else {
+        set high [expr {$y - $pad_gap}]
+        set low [expr {$high - $pad}]
+        rect poly [expr {$x - $g}] $high [expr {$x + $g}] $y
+    }
+    set yc [expr {($low + $high) / 2.0}]
+    if {$contact} {
+        poly_contact $x $yc
+    } else {
+        set p [expr {$pad / 2.0}]
+        rect poly [expr {$x - $p}] $low [expr {$x + $p}] $high
+    }
+    return $yc
+}
+
+# Poly contact with its pad and a Metal1 tab that covers the cut by 0.05 above and
+# below, or left and right when the tab is horizontal (h)
+proc ep::poly_contact {x y {tab v}} {
+    variable pad
+    variable cut
+    variable metal_over_cut
+    set p [expr {$pad / 2.0}]
+    rect poly [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    cut pc $x $y
+    set h [expr {$cut / 2.0}]
+    set o [expr {$h + $metal_over_cut}]
+    if {$tab eq "h"} {
+        rect m1 [expr {$x - $o}] [expr {$y - $h}] [expr {$x + $o}] [expr {$y + $h}]
+    } else {
+        rect m1 [expr {$x - $h}] [expr {$y - $o}] [expr {$x + $h}] [expr {$y + $o}]
+    }
+}
+
+# Contact on an inner ring strip, with its Metal1 tab
+proc ep::inner_contact {ring x} {
+    variable inner_ptap
+    variable inner_ntap
+    variable cut
+    variable metal_over_cut
+    set strip [expr {$ring eq "ptap" ? $inner_ptap : $inner_ntap}]
+    set y [expr {([lindex $strip 0] + [lindex $strip 1]) / 2.0}]
+    cut ${ring}c $x $y
+    set h [expr {$cut / 2.0}]
+    rect m1 [expr {$x - $h}] [expr {$y - $h - $metal_over_cut}] [expr {$x + $h}] [expr {$y + $h + $metal_over_cut}]
+    return $y
+}
+
+# Poly strip from x1 to x2 centred on yc
+proc ep::bridge {x1 x2 yc {width 0.30}} {
+    set h [expr {$width / 2.0}]
+    rect poly $x1 [expr {$yc - $h}] $x2 [expr {$yc + $h}]
+}
+
+# Metal1 path through a list of points, 0.16 wide unless told otherwise
+proc ep::wire {points {width 0.16}} {
+    set h [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} {
+            break
+        }
+        rect m1 [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+    }
+}
+
+# Label on Metal1 that is not a port, so benches and checks can find a node
+proc ep::node_label {name x y} {
+    box [fmt [expr {$x - 0.01}]] [fmt [expr {$y - 0.01}]] [fmt [expr {$x + 0.01}]] [fmt [expr {$y + 0.01}]]
+    label $name c m1
+}

@@ -53,6 +53,16 @@ library (epochsync_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
     index_2 ("0, 0.5, 1");
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.3294, 1.263");
+    index_2 ("0.0186, 0.3294, 1.263");
+  }
+  power_lut_template (passive_energy_template) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+  }
   normalized_driver_waveform (waveform_template) {
     index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
     index_2 ("0, 0.5, 1");
@@ -386,6 +396,218 @@ library (epochsync_slow_1p08V_125C) {
     pg_pin (VSS) {
       voltage_name : VSS;
       pg_type : primary_ground;
+    }
+  }
+  cell (ep_jamb_dff) {
+    area : 120.96;
+    cell_leakage_power : 2718.66;
+    leakage_power () {
+      when : "!D&!CK&!Q";
+      value : 2717.28;
+    }
+    leakage_power () {
+      when : "!D&!CK&Q";
+      value : 2522.29;
+    }
+    leakage_power () {
+      when : "!D&CK&!Q";
+      value : 2605.39;
+    }
+    leakage_power () {
+      when : "!D&CK&Q";
+      value : 2580.66;
+    }
+    leakage_power () {
+      when : "D&!CK&!Q";
+      value : 3089.86;
+    }
+    leakage_power () {
+      when : "D&!CK&Q";
+      value : 2598.74;
+    }
+    leakage_power () {
+      when : "D&CK&!Q";
+      value : 3148.23;
+    }
+    leakage_power () {
+      when : "D&CK&Q";
+      value : 2486.85;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00848648;
+      rise_capacitance : 0.00849145;
+      fall_capacitance : 0.0084815;
+      max_transition : 1.263;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.258, 0.192, 0.249", \
+            "0.388, 0.306, 0.353", \
+            "0.808, 0.696, 0.693" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.27, 0.219, 0.228", \
+            "0.405, 0.353, 0.361", \
+            "0.638, 0.577, 0.586" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.145, -0.163, -0.226", \
+            "-0.293, -0.281, -0.338", \
+            "-0.705, -0.658, -0.681" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.153, -0.182, -0.204", \
+            "-0.293, -0.32, -0.339", \
+            "-0.516, -0.542, -0.566" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_energy_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0547574, 0.0551926, 0.0606178, 0.0706386, 0.0902102");
+        }
+        fall_power (passive_energy_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0561364, 0.0558779, 0.0565782, 0.0589191, 0.0622909");
+        }
+      }
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0147505;
+      rise_capacitance : 0.0147584;
+      fall_capacitance : 0.0147426;
+      max_transition : 1.263;
+      internal_power () {
+        rise_power (passive_energy_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.00412189, 0.00371514, 0.00359562, 0.00395058, 0.00508215");
+        }
+        fall_power (passive_energy_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.024052, 0.0235078, 0.0234657, 0.023839, 0.0248944");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.18;
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
+          values ( \
+            "0.293262, 0.339624, 0.439353, 0.627094, 1.12649", \
+            "0.322066, 0.368441, 0.468186, 0.655935, 1.15533", \
+            "0.424038, 0.470334, 0.569911, 0.757599, 1.2571", \
+            "0.554272, 0.601728, 0.70183, 0.889536, 1.38913", \
+            "0.754054, 0.812856, 0.92492, 1.11608, 1.6149" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
+          values ( \
+            "0.0712871, 0.100969, 0.195231, 0.435815, 1.14099", \
+            "0.0714519, 0.101136, 0.195293, 0.435824, 1.141", \
+            "0.0714295, 0.101208, 0.195405, 0.435865, 1.14102", \
+            "0.0775373, 0.10508, 0.196854, 0.436243, 1.14114", \
+            "0.105111, 0.133383, 0.215387, 0.442724, 1.1414" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
+          values ( \
+            "0.310023, 0.352548, 0.444136, 0.609209, 1.03512", \
+            "0.346266, 0.388775, 0.480384, 0.645455, 1.07135", \
+            "0.42591, 0.468469, 0.560092, 0.725183, 1.15107", \
+            "0.493466, 0.535839, 0.627202, 0.792371, 1.21836", \
+            "0.583971, 0.62653, 0.718398, 0.883253, 1.30805" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
+          values ( \
+            "0.0643753, 0.0910972, 0.169915, 0.359476, 0.916781", \
+            "0.0644808, 0.0912021, 0.169958, 0.359484, 0.916783", \
+            "0.0646065, 0.0912622, 0.169978, 0.359496, 0.916787", \
+            "0.0642875, 0.0908104, 0.1698, 0.359597, 0.916891", \
+            "0.0643946, 0.0914542, 0.17039, 0.358311, 0.915806" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
+          values ( \
+            "0.0111168, 0.0111565, 0.0113101, 0.0114923, 0.0116318", \
+            "0.0106413, 0.0106794, 0.0108362, 0.0110285, 0.0111692", \
+            "0.0104311, 0.0104607, 0.0105997, 0.0107755, 0.0109316", \
+            "0.0109215, 0.0109082, 0.0109988, 0.0111538, 0.0113211", \
+            "0.0125209, 0.0124106, 0.0124042, 0.0125074, 0.0126628" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
+          values ( \
+            "0.0163501, 0.0164062, 0.0166166, 0.0167973, 0.0169107", \
+            "0.0158906, 0.0159588, 0.0161619, 0.0163381, 0.0164418", \
+            "0.0157611, 0.0158284, 0.0160421, 0.0162087, 0.0163181", \
+            "0.0162112, 0.0162801, 0.0164867, 0.016659, 0.0167706", \
+            "0.0176455, 0.0177066, 0.0178995, 0.0180727, 0.0181929" \
+          );
+        }
+      }
+    }
+    ff ("IQ","IQN") {
+      next_state : "D";
+      clocked_on : "CK";
     }
   }
 }

@@ -53,6 +53,16 @@ library (epochsync_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
     index_2 ("0, 0.5, 1");
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.3294, 1.263");
+    index_2 ("0.0186, 0.3294, 1.263");
+  }
+  power_lut_template (passive_energy_template) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+  }
   normalized_driver_waveform (waveform_template) {
     index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
     index_2 ("0, 0.5, 1");
@@ -386,6 +396,218 @@ library (epochsync_typ_1p20V_25C) {
     pg_pin (VSS) {
       voltage_name : VSS;
       pg_type : primary_ground;
+    }
+  }
+  cell (ep_jamb_dff) {
+    area : 120.96;
+    cell_leakage_power : 566.309;
+    leakage_power () {
+      when : "!D&!CK&!Q";
+      value : 662.705;
+    }
+    leakage_power () {
+      when : "!D&!CK&Q";
+      value : 649.95;
+    }
+    leakage_power () {
+      when : "!D&CK&!Q";
+      value : 535.004;
+    }
+    leakage_power () {
+      when : "!D&CK&Q";
+      value : 542.752;
+    }
+    leakage_power () {
+      when : "D&!CK&!Q";
+      value : 628.397;
+    }
+    leakage_power () {
+      when : "D&!CK&Q";
+      value : 559.084;
+    }
+    leakage_power () {
+      when : "D&CK&!Q";
+      value : 521.197;
+    }
+    leakage_power () {
+      when : "D&CK&Q";
+      value : 431.383;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00876458;
+      rise_capacitance : 0.00876517;
+      fall_capacitance : 0.008764;
+      max_transition : 1.263;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.155, 0.115, 0.17", \
+            "0.279, 0.218, 0.261", \
+            "0.634, 0.55, 0.569" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.163, 0.129, 0.145", \
+            "0.277, 0.243, 0.259", \
+            "0.433, 0.39, 0.406" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.092, -0.099, -0.151", \
+            "-0.217, -0.204, -0.249", \
+            "-0.564, -0.528, -0.555" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.093, -0.11, -0.126", \
+            "-0.205, -0.224, -0.241", \
+            "-0.351, -0.37, -0.388" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_energy_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0644399, 0.0662136, 0.079318, 0.097692, 0.133519");
+        }
+        fall_power (passive_energy_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0677237, 0.067438, 0.0704968, 0.0738218, 0.0799399");
+        }
+      }
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0148125;
+      rise_capacitance : 0.0148682;
+      fall_capacitance : 0.0147569;
+      max_transition : 1.263;
+      internal_power () {
+        rise_power (passive_energy_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.00493429, 0.00441816, 0.00477549, 0.00604716, 0.00934885");
+        }
+        fall_power (passive_energy_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0296614, 0.0290633, 0.0296468, 0.0309862, 0.0342641");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.18;
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
+          values ( \
+            "0.17422, 0.202709, 0.265395, 0.384838, 0.703395", \
+            "0.204444, 0.232952, 0.295633, 0.415058, 0.733625", \
+            "0.298092, 0.326879, 0.389607, 0.508984, 0.827662", \
+            "0.393866, 0.42812, 0.496403, 0.617157, 0.935462", \
+            "0.521161, 0.563456, 0.644703, 0.770526, 1.08945" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
+          values ( \
+            "0.0423548, 0.0620332, 0.123687, 0.280049, 0.736617", \
+            "0.042655, 0.0622608, 0.123809, 0.280075, 0.73662", \
+            "0.0449909, 0.0638452, 0.124486, 0.280261, 0.736698", \
+            "0.0586573, 0.0778044, 0.133192, 0.283025, 0.73676", \
+            "0.0793015, 0.102122, 0.154599, 0.292953, 0.739216" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
+          values ( \
+            "0.195178, 0.221787, 0.278698, 0.379258, 0.634609", \
+            "0.227807, 0.254418, 0.311345, 0.411904, 0.66724", \
+            "0.2837, 0.310207, 0.36709, 0.467675, 0.723033", \
+            "0.328035, 0.35464, 0.411474, 0.511514, 0.766478", \
+            "0.383641, 0.410286, 0.467463, 0.568379, 0.822992" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
+          values ( \
+            "0.0396602, 0.0566251, 0.104995, 0.218938, 0.55346", \
+            "0.0398411, 0.0568232, 0.105076, 0.218964, 0.553466", \
+            "0.0395387, 0.0565312, 0.105052, 0.218986, 0.55349", \
+            "0.0398423, 0.0567969, 0.104814, 0.217984, 0.553139", \
+            "0.0399893, 0.0571618, 0.105767, 0.219072, 0.551745" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
+          values ( \
+            "0.0135711, 0.0135837, 0.0137495, 0.0139669, 0.0141338", \
+            "0.012901, 0.0129129, 0.0130742, 0.013301, 0.0134725", \
+            "0.0133713, 0.0133229, 0.0134115, 0.0135999, 0.0137999", \
+            "0.0152327, 0.0150582, 0.0150198, 0.0151367, 0.0153236", \
+            "0.0197473, 0.0193606, 0.0191247, 0.0191159, 0.0192423" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
+          values ( \
+            "0.0201073, 0.0201368, 0.0203754, 0.0205889, 0.0207198", \
+            "0.0194967, 0.0195396, 0.0197696, 0.0199779, 0.0200959", \
+            "0.0199612, 0.0200105, 0.0202536, 0.0204528, 0.0205815", \
+            "0.0215821, 0.0216285, 0.0218595, 0.0220665, 0.0222012", \
+            "0.0256866, 0.0257109, 0.0259098, 0.0261126, 0.0262572" \
+          );
+        }
+      }
+    }
+    ff ("IQ","IQN") {
+      next_state : "D";
+      clocked_on : "CK";
     }
   }
 }

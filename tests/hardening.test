@@ -93,7 +93,7 @@ proc case_check {cell} {
 # Built once from layout/ into the run folder, never into build/mag
 set real [file join $run_root real build mag]
 set real_cells {ep_inv_x1 ep_nand2_x1 ep_tap}
-lassign [magic_run real [file join $root layout build.tcl] [dict create CELLS $real_cells]] \
+lassign [magic_run real [file join $root layout build.tcl] [dict create CELLS [list {*}$real_cells ep_jamb_dff]]] \
     build_status build_output
 
 test setup-1 {PDK_ROOT names the kit's magicrc} -body {
@@ -101,8 +101,8 @@ test setup-1 {PDK_ROOT names the kit's magicrc} -body {
 } -result 1
 
 test setup-2 {the real cells are built from layout/} -body {
-    list $build_status [lmap cell $real_cells {file isfile [file join $real $cell.mag]}]
-} -result {0 {1 1 1}}
+    list $build_status [lmap cell [list {*}$real_cells ep_jamb_dff] {file isfile [file join $real $cell.mag]}]
+} -result {0 {1 1 1 1}}
 
 # MAGIC BEHAVIOUR THE CHECK RELIES ON
 
@@ -692,6 +692,14 @@ test report-2 {cells without a latch leave the header alone} -body {
     check report-real [dict create CELLS $real_cells MAG_DIR $real SPACING_REPORT $report]
     read_text $report
 } -result "cell\tpair\tspacing_um\tlimit_um\tverdict\n"
+
+test real-3 {the real ep_jamb_dff has both latches measured and reported} -body {
+    set report [file join $run_root spacing-jamb.tsv]
+    list [check real-jamb [dict create CELLS ep_jamb_dff MAG_DIR $real SPACING_REPORT $report]] [read_text $report]
+} -match glob -result [list {0
+PASS ep_jamb_dff HR.1, HR.2, HR.3, HR.4: ptap ring closed around 29 device tiles, ntap ring closed around 17 device tiles, both outer strips contacted at 50 sites, latch A/B 1.010 um apart, latch SA/SB 2.750 um apart, 4 storage nodes labelled on Metal1
+hardening: 1 cell checked, 0 failed
+hardening: spacing report */spacing-jamb.tsv written, 2 node pairs} "cell\tpair\tspacing_um\tlimit_um\tverdict\nep_jamb_dff\tA/B\t1.010\t1.000\tpass\nep_jamb_dff\tSA/SB\t2.750\t1.000\tpass\n"]
 
 test report-3 {a report that cannot be written} -body {
     check report-nodir [dict create CELLS hr3_gap_1p00 MAG_DIR $cases CELL_TABLE $case_table \

@@ -26,10 +26,11 @@ Sign-off is `signoff run`, whole. Only a run whose last line is SIGNOFF PASS is 
 | ep_inv_x1 | Y = !A | 4 | 9.68 |
 | ep_nand2_x1 | Y = !(A & B) | 5 | 12.10 |
 | ep_tap | well ties and row end | 1 | 2.42 |
+| ep_jamb_dff | rising-edge D flip-flop, jamb-latch master | 50 | 120.96 |
 
 Liberty is in lib/ at the two corners of the specification, typ_1p20V_25C (tt, 1.20 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C). The Verilog models in verilog/ carry specify delays from the typical Liberty at an input slew of 96.6 ps and a load of 6 fF, and need `iverilog -gspecify` to apply them.
 
-ep_jamb_dff, the baseline flip-flop, has its schematic (cdl/ep_jamb_dff.cdl), a sizing bench on that schematic (bench/sizing/jamb.tcl) and support in the characteriser, the Liberty writer and the Verilog writer. Its layout is not drawn yet, so it is not in the built library, its Liberty or its Verilog models. doc/ep_jamb_dff.md describes the circuit, the sizing and the layout plan.
+ep_jamb_dff is the baseline flip-flop and synchroniser. Its Liberty has an ff group on the rising CK with setup and hold tables, and its Verilog model checks them with $setuphold. doc/ep_jamb_dff.md describes the circuit, the sizing and the layout, and bench/sizing/jamb.tcl sizes it on the schematic.
 
 ep_rsync_dff, the remaining logic, tie and fill cells and the routed block follow in later steps.
 

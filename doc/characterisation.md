@@ -93,10 +93,10 @@ Near the edge the CK-to-Q grows gradually before capture fails. The sweep of the
 
 | Case | Entry | 30 % short of the entry | CK-to-Q there | Q fails to capture from |
 |---|---|---|---|---|
-| setup, D rising | 139 ps | 97 ps | about 1.44 times the reference | 70 ps and less |
-| hold, D falling | -60 ps | -78 ps | about 1.20 times the reference | -120 ps and less |
+| setup, D rising | 155 ps | 109 ps | about 1.53 times the reference (at 110 ps) | 100 ps and less |
+| hold, D falling | -93 ps | -121 ps | about 1.22 times the reference (at -120 ps) | -160 ps and less |
 
-The arcs check in signoff's help on models wants the cell to work at each setup and hold and to be disturbed 30 % short of it. Under a push-out criterion like ours the table shows a clear disturbance there, but Q still takes the right value, so a check that counted only a wrong value would see none. signoff has not been run on ep_jamb_dff yet.
+The arcs check in signoff's help on models wants the cell to work at each setup and hold and to be disturbed 30 % short of it. Under a push-out criterion like ours the table shows a clear disturbance there, but Q still takes the right value. signoff counts a push-out of 1 % as disturbed, and its arcs check passed every setup and hold entry of ep_jamb_dff at both corners (`signoff run signoff/epochsync.toml`, 2026-12-20, arcs 147 of 147).
 
 ### Inputs and leakage
 
@@ -127,16 +127,16 @@ For flip-flops the cell table check refuses an arc of an unknown type, a clock t
 
 char/crosscheck.tcl checks one setup, one hold and the CK-to-Q of the typical Liberty with its own decks on the same netlist. Each offset is a plain transient whose Q is written out by wrdata, and Tcl finds the crossings and decides pass or fail with the same definition. The offset is swept in 10 ps steps over -100 to 400 ps (setup) and -300 to 200 ps (hold), then in 1 ps steps over the 10 ps below the least passing step. The reference is the run at 1000 ps. tests/crosscheck.test checks its reading of the waveforms and its decision, with a CK-to-Q at and just past 1.10 times the reference.
 
-The figures below are from `tclsh char/crosscheck.tcl -netlist DEV/netlists/ep_jamb_dff.spice -lib DEV/out/epochsync_typ_1p20V_25C.lib`, where DEV is the scratch folder of the run named under Results, on its typical Liberty. It made 123 transient analyses and took 124 s with three workers.
+It was run twice. The first run was on the schematic netlist of the run described under Results before the layout existed, the second on the extracted netlist, `tclsh char/crosscheck.tcl -netlist build/extracted/ep_jamb_dff.spice -lib lib/epochsync_typ_1p20V_25C.lib` on 2026-12-20 (123 transient analyses, 123 s).
 
-| Figure | Point | Characteriser | Second opinion |
-|---|---|---|---|
-| setup, D rising | data and clock slew 18.6 ps, 1 fF | 139 ps | 140 ps |
-| hold, D falling | data and clock slew 18.6 ps, 1 fF | -60 ps | -61 ps |
-| CK to Q, rise | clock slew 96.6 ps, 6 fF | 193.1 ps | 193.1 ps |
-| CK to Q, fall | clock slew 96.6 ps, 6 fF | 198.0 ps | 198.0 ps |
+| Figure | Point | Schematic: characteriser | Schematic: second opinion | Extracted: characteriser | Extracted: second opinion |
+|---|---|---|---|---|---|
+| setup, D rising | data and clock slew 18.6 ps, 1 fF | 139 ps | 140 ps | 155 ps | 156 ps |
+| hold, D falling | data and clock slew 18.6 ps, 1 fF | -60 ps | -61 ps | -93 ps | -92 ps |
+| CK to Q, rise | clock slew 96.6 ps, 6 fF | 193.1 ps | 193.1 ps | 233.0 ps | 233.0 ps |
+| CK to Q, fall | clock slew 96.6 ps, 6 fF | 198.0 ps | 198.0 ps | 254.4 ps | 254.4 ps |
 
-At this point the setup of D falling is 126 ps and the hold of D rising -68 ps, so a swapped edge would move the comparison by 8 to 13 ps, a factor of 2 by 30 ps or more and a swapped sign of hold by 120 ps, all well beyond the 1 ps seen.
+On the schematic the setup of D falling was 126 ps and the hold of D rising -68 ps at this point, so a swapped edge would have moved the comparison by 8 to 13 ps, a factor of 2 by 30 ps or more and a swapped sign of hold by 120 ps, all well beyond the 1 ps seen. On the extracted netlist the two hold edges differ by 1 ps (-92 and -93 ps), so the second run tells a swapped setup edge (163 ps against 155 ps) but not a swapped hold edge; the first run did.
 
 ## Verilog
 
@@ -167,14 +167,14 @@ The table below is part of the output of `tclsh char/kit_compare.tcl`, which rea
 
 The delays of ep_inv_x1 are within 11 % of the kit's inverter at typ. ep_nand2_x1 falls up to 20 % faster than the kit's nand2 except from pin A at the lightest point (9 % slower), and rises 15 to 60 % slower, as its sizing chose (bench/sizing/results.md). Its rise from pin A is the slower of the two, because A drives the n device next to VSS, so the pull-up must also charge the node between the n devices.
 
-ep_jamb_dff has no layout yet, so its figures come from a development netlist, the schematic with each M card rewritten as an X card and no wiring capacitance (MD5 of the schematic abbd56cf8f9ce64a87807185d5bcdc67), and a stand-in LEF of 13.44 by 5.04 um. The run was `tclsh char/characterise.tcl -cells ep_jamb_dff -netlists DEV/netlists -lef DEV/lef -runs DEV/runs -out DEV/out -jobs 3` at both corners, with DEV a scratch folder outside the repository, on the 8-core machine, which other work shared.
+ep_jamb_dff is characterised on the netlist that `signoff extract` writes from its layout. `make lib` for all four cells at both corners, on 2026-12-20 with eight workers on the 8-core machine, gave:
 
 | Runs | Transient analyses | Wall time | CPU time |
 |---|---|---|---|
-| 86 (43 per corner) | 1009 | 8 min 3 s | 1413 s |
+| 96 | 1170 | 3 min 14 s | 23 min |
 
-The constraint runs take 949 of the analyses, 11 to 15 per entry, and 73 % of the simulated time points. No trial needed a second try. No run with eight workers was made, and 1413 s of CPU over eight workers would be about 3 min. OpenSTA read both Liberty files without a warning, and Yosys read both. The second opinion above is from the typical file of this run.
+ep_jamb_dff takes 86 of the runs and nearly all of the time. Before the layout existed, the same cell was characterised once on a development netlist, the schematic with each M card rewritten as an X card and no wiring capacitance (MD5 of that schematic abbd56cf8f9ce64a87807185d5bcdc67), and a stand-in LEF of 13.44 by 5.04 um, in 86 runs with three workers (8 min 3 s, 1413 s of CPU). The first run of the second opinion is from that netlist. OpenSTA and Yosys read the Liberty files of the extracted run, in signoff's liberty check. The second opinion above compares both netlists at typ.
 
 ## Not yet characterised
 
-The minimum pulse width of CK is not characterised, and the figures of ep_jamb_dff will change once `signoff extract` writes its netlist from the layout. Liberty exists only at the two locked corners. Lower supplies are reached through the spec rows, not through Liberty.
+The minimum pulse width of CK is not characterised. Liberty exists only at the two locked corners. Lower supplies are reached through the spec rows, not through Liberty.

@@ -4,7 +4,7 @@ A known miss is a test case that fails today. It stays in its test file under th
 
 ## hardening.test
 
-There are no known misses. Each fault layout in tests/cases/hardening fails the rule it was made for, the HR.3 layouts at or just past the limit pass, and the three real cells pass.
+There are no known misses. Each fault layout in tests/cases/hardening fails the rule it was made for, the HR.3 layouts at or just past the limit pass, and the four real cells pass, ep_jamb_dff with both of its latches measured.
 
 ## char.test, crosscheck.test, liberty.test, compare.test, ngspice.test and sizing.test
 
