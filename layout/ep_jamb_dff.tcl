@@ -1,10 +1,5 @@
 source [file join [file dirname [info script]] lib.tcl]
 
-# Rising-edge D flip-flop with a jamb-latch master (cdl/ep_jamb_dff.cdl). Sections from
-# left to right: D and its inverter, the set and reset stacks, the cross-coupled pair,
-# the clocks, the slave and the output. doc/ep_jamb_dff.md (section Layout) gives the
-# plan of tracks.
-
 ep::begin ep_jamb_dff 50
 
 # HEIGHTS
@@ -20,17 +15,6 @@ set r5a 4.11                ;# Metal1 over the slave's p fingers: CKS, then SB
 set r5 4.45                 ;# Metal1 under the VDD rail: A
 set bus_n 0.57              ;# poly under the slave's n fingers: CKD
 set bus_p 4.31              ;# poly over the slave's p fingers: CKD
-
-# x of the next pin track at or after x
-proc track_at {x} {
-    return [expr {0.24 + 0.48 * ceil(($x - 0.24) / 0.48 - 1e-6)}]
-}
-
-# VSS down to the rail, or up to the inner ptap; VDD up to the rail, or down to the inner ntap
-proc vss_down {x} {ep::wire [list $x 0 $x 1.1]}
-proc vss_up {x} {ep::inner_contact ptap $x; ep::wire [list $x 1.1 $x 1.9]}
-proc vdd_up {x} {ep::wire [list $x 3.5 $x 5.04]}
-proc vdd_down {x} {ep::inner_contact ntap $x; ep::wire [list $x 2.68 $x 3.5]}
 
 # D AND ITS INVERTER (MN3, MP3)
 set l [ep::strip ndiff 0.81 1.31 0.485 {{c vss} {g d} {c dn}}]
@@ -63,7 +47,7 @@ foreach {left right} {dn2 dn3 ckn4 ckn5 ckn8 ckn9 d10 d11} {
     ep::bridge [dict get $m $left] [dict get $m $right] $n_pad
 }
 foreach name {vss1 vss2 vss3} {
-    vss_down [dict get $m $name]
+    ep::vss_down [dict get $m $name]
 }
 foreach {gate track} [list ckn1 $tp3 dn2 $tp2 ckn4 $tp3 dn6 $tp2 d7 $tp1 ckn8 $tp3 d10 $tp1 ckn12 $tp3] {
     set x [dict get $m $gate]
@@ -99,8 +83,8 @@ foreach {left right} {b_1 b_2 a_1 a_2} {
     ep::bridge [dict get $pn $left] [dict get $pn $right] $p_pad
 }
 foreach name {v1 v2 v3} {
-    vss_down [dict get $pn $name]
-    vdd_down [dict get $pn $name]
+    ep::vss_down [dict get $pn $name]
+    ep::vdd_down [dict get $pn $name]
 }
 # B into the first inverter, A out of it, A into the second, B out of it
 set x [dict get $pn b_1]
@@ -127,7 +111,7 @@ ep::poly_contact $x_k $tp3
 
 # CLOCKS: CKN and CKS inverters (MN0, MP0, MN1, MP1) on CK, and the pass gate (MN2, MP2)
 # that is always on and gives CKD. The CK pin stands on the second inverter gate.
-set xc [expr {[track_at [expr {[dict get $pn v3] + 0.97 + 0.88}]] - 0.88}]
+set xc [expr {[ep::track_at [expr {[dict get $pn v3] + 0.97 + 0.88}]] - 0.88}]
 set clocks {{c ckn} {g ck1} {c mid} {g ck2 0.37} {c cks 0.37}}
 set cn [ep::strip ndiff 0.51 1.31 $xc $clocks]
 ep::strip pdiff 3.27 4.02 $xc [list {c ckn 0 {3.34 3.80}} {g ck1} {c mid 0.255 {3.34 3.80}} {g ck2 0.37} {c cks 0.37 {3.34 3.80}}]
@@ -148,8 +132,8 @@ ep::pin CK [expr {round(([dict get $cn ck2] - 0.24) / 0.48)}] [expr {$n_pad - 0.
 set x [dict get $cn ckn]
 ep::wire [list $x 1.0 $x $tp3 $x_k $tp3]
 set x [dict get $cn mid]
-vss_down $x
-vdd_down $x
+ep::vss_down $x
+ep::vdd_down $x
 set x [dict get $cn cks]
 ep::wire [list $x 1.0 $x $r5a]
 ep::wire [list $xt 1.0 $xt 3.57]
@@ -222,25 +206,25 @@ foreach {gate from} [list s2 $r5a s3 $n_pad s6 $n_pad s7 $p_pad] {
     ep::wire [list $x $from $x $tg]
     ep::poly_contact $x $tg
 }
-vss_down [dict get $sn v0]
-vdd_down [dict get $sn v0]
+ep::vss_down [dict get $sn v0]
+ep::vdd_down [dict get $sn v0]
 foreach name {v1 v2} {
-    vss_up [dict get $sn $name]
-    vdd_down [dict get $sn $name]
+    ep::vss_up [dict get $sn $name]
+    ep::vdd_down [dict get $sn $name]
 }
-vss_up [dict get $sn v3]
-vdd_up [dict get $sn v3]
+ep::vss_up [dict get $sn v3]
+ep::vdd_up [dict get $sn v3]
 
 # OUTPUT (MN26, MP26)
-set xo [expr {[track_at [expr {[dict get $sn v3] + 0.51 + 0.34 + 0.48}]] - 0.48 - 0.34}]
+set xo [expr {[ep::track_at [expr {[dict get $sn v3] + 0.51 + 0.34 + 0.48}]] - 0.48 - 0.34}]
 set on [ep::strip ndiff 0.57 1.31 $xo {{c vss 0 {0.85 1.24}} {g sa 0.34} {c q 0.34}}]
 set op [ep::strip pdiff 3.27 4.39 $xo {{c vdd} {g sa 0.34} {c q 0.34}}]
 set x [dict get $on sa]
 ep::pad n $x 1.31
 ep::pad p $x 3.27
 ep::wire [list $x $r1 $x $p_pad]
-vss_up $xo
-vdd_up $xo
+ep::vss_up $xo
+ep::vdd_up $xo
 set x_q [expr {$x + 0.48}]
 foreach places [list $on $op] {
     lassign [dict get $places q.metal] low high
@@ -256,5 +240,4 @@ ep::wire [list [dict get $cn cks] $r5a [dict get $sn s2] $r5a]
 ep::wire [list [dict get $sn s4] $r5a [dict get $sn sb] $r5a]
 ep::wire [list [dict get $sn sa] $r1 [dict get $on sa] $r1]
 
-puts "ep_jamb_dff: right end of the output at [ep::fmt [expr {[dict get $on q] + 0.15}]], width [ep::fmt $ep::width]"
 ep::finish {D CK Q VDD VSS}

@@ -370,6 +370,33 @@ proc ep::wire {points {width 0.16}} {
     }
 }
 
+# Supply contact of a strip at x: VSS down to the rail or up to the inner ptap, VDD up
+# to the rail or down to the inner ntap. A contact goes the way its Metal1 tracks leave free.
+proc ep::vss_down {x} {
+    wire [list $x 0 $x 1.1]
+}
+
+proc ep::vss_up {x} {
+    inner_contact ptap $x
+    wire [list $x 1.1 $x 1.9]
+}
+
+proc ep::vdd_up {x} {
+    variable height
+    wire [list $x 3.5 $x $height]
+}
+
+proc ep::vdd_down {x} {
+    inner_contact ntap $x
+    wire [list $x 2.68 $x 3.5]
+}
+
+# x of the first pin track at or after x
+proc ep::track_at {x} {
+    variable site
+    return [expr {$site / 2.0 + $site * ceil(($x - $site / 2.0) / $site - 1e-6)}]
+}
+
 # Label on Metal1 that is not a port, so benches and checks can find a node
 proc ep::node_label {name x y} {
     box [fmt [expr {$x - 0.01}]] [fmt [expr {$y - 0.01}]] [fmt [expr {$x + 0.01}]] [fmt [expr {$y + 0.01}]]

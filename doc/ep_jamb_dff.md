@@ -63,7 +63,7 @@ Poly cannot cross the rings, so every net that joins the n and p rows, or runs a
 
 In the slave, each column carries the same data net in both rows and two different clocks, which is why the clock gates go to buses above and below the fingers rather than to contacts. The two CKD buses meet through one Metal1 column in the gap between the halves.
 
-A contact whose Metal1 passes a gate contact stands 0.34 um from that gate instead of 0.255 um. Where a Metal1 track runs above a p row or below an n row, the supply contacts of that row go the other way, to a contact on the inner ntap or ptap strip: the pair, the clocks and the slave take VDD from the inner ntap strip, and the slave's middle and right VSS contacts and the output's take it from the inner ptap strip. Those strips reach the rails through the ring's side segments and the straps of the D section. Signoff's pex extracts capacitance only, so the resistance of that path is not in the characterised figures.
+A contact whose Metal1 passes a gate contact stands 0.34 um from that gate instead of 0.255 um. Where a Metal1 track runs above a p row or below an n row, the supply contacts of that row go the other way, to a contact on the inner ntap or ptap strip: the pair, the clocks and the slave take VDD from the inner ntap strip, and the slave's middle and right VSS contacts and the output's take it from the inner ptap strip. The pass gate's n gate is tied to the inner ntap strip and its p gate to the inner ptap strip in the same way. Those strips reach the rails through the ring's side segments and the straps of the D section. Signoff's pex extracts capacitance only, so the resistance of that path is not in the characterised figures.
 
 Magic writes nBuLay under the whole NWell, and the kit's rule NBL.e keeps n diffusion on another net 1.0 um from it. The kit's deck treats a diffusion strip as one net across its gates, so every strip with a supply contact is joined to VDD, the nBuLay's net, and the first drawing failed NBL.e only at the pass gate's strip, which holds CK and CKD alone and stood 0.98 um from the NWell edge. That strip now ends at y = 1.29 um instead of 1.31 um. The other strips still stand 0.98 um from the NWell edge and pass only through that joining.
 
