@@ -63,9 +63,6 @@ The tables are the output of `tclsh bench/sizing/jamb.tcl -jobs 8 -format markdo
 | slave_p045 | 10 | works | 2.56 | 2.27 | 12.0 | 4.19 | 3.83 |
 | slave_p_ckn | 10 | works | 2.63 | 2.13 | 21.0 | 4.19 | 3.84 |
 
-138 ngspice runs in /work/main/build/sizing/jamb, 8 at once, 145 s of wall time, 2026-12-20
-cdl meets the CK-to-Q mismatch limit of 15 % at both corners and works at 0.6 V
-
 The two corners and the mismatch limit are read from the locked limits (the [[corner]] tables and the row jamb_ckq_match). The 0.6 V points and the period lists are the bench's own and not rows of the specification.
 
 The clock rises half a period into the run and every period after, with a duty cycle of 50 %. D takes its next value a quarter period after each rising edge, while the master is closed, so the master has the low phase to write and the slave the high phase. At the corners the flop clocks 0, 1 and 0 with a period of 4 ns, and rise and fall are taken at the second and third edges. At 0.6 V it clocks 0, 1, 0 and 1 at each period of the list, and the tables give rise and fall from the second and third edges at the least period of the schematic. A run captures when Q is within 10 % of VDD from the expected rail where the next clock ramp begins, after every edge. The operating point is held at the master state of the first value with .ic on A and B, because where a stack is too weak to write the master, a half-written state also solves.
