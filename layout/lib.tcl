@@ -155,13 +155,10 @@ proc ep::inner_tie {ring x} {
     variable height
     variable rail
     set h [expr {$pin_width / 2.0}]
+    inner_contact $ring $x
     if {$ring eq "ptap"} {
-        set yc [expr {([lindex $inner_ptap 0] + [lindex $inner_ptap 1]) / 2.0}]
-        cut ptapc $x $yc
         rect m1 [expr {$x - $h}] 0 [expr {$x + $h}] [lindex $inner_ptap 1]
     } else {
-        set yc [expr {([lindex $inner_ntap 0] + [lindex $inner_ntap 1]) / 2.0}]
-        cut ntapc $x $yc
         rect m1 [expr {$x - $h}] [lindex $inner_ntap 0] [expr {$x + $h}] $height
     }
 }
@@ -377,8 +374,7 @@ proc ep::vss_down {x} {
 }
 
 proc ep::vss_up {x} {
-    inner_contact ptap $x
-    wire [list $x 1.1 $x 1.9]
+    wire [list $x 1.1 $x [inner_contact ptap $x]]
 }
 
 proc ep::vdd_up {x} {
@@ -387,8 +383,7 @@ proc ep::vdd_up {x} {
 }
 
 proc ep::vdd_down {x} {
-    inner_contact ntap $x
-    wire [list $x 2.68 $x 3.5]
+    wire [list $x [inner_contact ntap $x] $x 3.5]
 }
 
 # x of the first pin track at or after x
