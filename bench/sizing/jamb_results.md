@@ -30,6 +30,8 @@ The tables are the output of `tclsh bench/sizing/jamb.tcl -jobs 8 -format markdo
 | slave_p045 | MP18, MP19, MP20, MP21 at 0.45 um | 190.8 | 213.9 | 11.4 | 294.0 | 325.7 | 10.2 |
 | slave_p_ckn | MP18, MP20 gated by CKN | 193.2 | 214.7 | 10.6 | 297.3 | 316.8 | 6.4 |
 
+In the tables at 0.6 V, the least period is the shortest period of the list from which every longer one works. The column headed with a period tells whether the candidate works at the least period of the schematic, and rise, fall and mismatch are CK-to-Q at that period. The write times run from D at 50 % with CK low to the crossing of A and B. A write that has not finished within half the longest period of the list is shown as over that time.
+
 ### tt_0p60V_27C (mos_tt, 0.60 V, 27 C), periods 5, 10, 20, 50, 100 ns
 
 | candidate | least period ns | at 10 ns | rise ns | fall ns | mismatch % | write rise ns | write fall ns |
@@ -62,6 +64,18 @@ The tables are the output of `tclsh bench/sizing/jamb.tcl -jobs 8 -format markdo
 | stacks_2 | 100 | fails | - | - | - | 25.75 | 25.98 |
 | slave_p045 | 10 | works | 2.56 | 2.27 | 12.0 | 4.19 | 3.83 |
 | slave_p_ckn | 10 | works | 2.63 | 2.13 | 21.0 | 4.19 | 3.84 |
+
+## Testbench
+
+The flop is driven straight from ideal sources. CK and D are straight ramps of 161 ps from rail to rail, which is 96.6 ps from 20 to 80 %, the clock slew at which the Verilog models take their delays. Q is loaded by 6 fF.
+
+| Point | Models | VDD (V) | T (C) | Periods (ns) |
+|---|---|---|---|---|
+| typ_1p20V_25C | mos_tt | 1.20 | 25 | 4 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 | 4 |
+| tt_0p60V_27C | mos_tt | 0.60 | 27 | 5, 10, 20, 50, 100 |
+| ss_0p60V_m25C | mos_ss | 0.60 | -25 | 200, 500, 1000, 2000, 5000 |
+| ss_0p60V_125C | mos_ss | 0.60 | 125 | 5, 10, 20, 50, 100 |
 
 The two corners and the mismatch limit are read from the locked limits (the [[corner]] tables and the row jamb_ckq_match). The 0.6 V points and the period lists are the bench's own and not rows of the specification.
 
