@@ -10,9 +10,9 @@ export CELLS
 timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1); status=$$?; \
 	echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout lef views extract lib verilog hardening unit signoff test clean
+.PHONY: all layout lef views extract lib verilog block block-sim hardening unit signoff test clean
 
-all: layout lef extract lib verilog
+all: layout lef extract lib verilog block
 
 # LAYOUT
 layout: $(CELLS:%=build/mag/%.mag)
@@ -51,6 +51,24 @@ views: lef lib
 	$(MAKE) --no-print-directory verilog
 	cp build/verilog/*.v verilog/
 
+# BLOCK
+# cdc_handshake on the committed typical Liberty and the LEF just built
+BLOCK := block/cdc_handshake
+
+block: lef
+	@mkdir -p build/block build/log
+	TMPDIR=/tmp yosys -q -l build/log/block_synth.txt -c $(BLOCK)/synth.tcl > /dev/null
+	openroad -no_init -no_splash -exit $(BLOCK)/pnr.tcl > build/log/block_pnr.txt 2>&1 || (tail -40 build/log/block_pnr.txt; exit 1)
+	$(MAGIC) $(BLOCK)/gds.tcl > build/log/block_gds.txt 2>&1 || (cat build/log/block_gds.txt; exit 1)
+	@for file in synth.v final.odb final.def final.v final.gds; do \
+	    test -s build/block/$$file || { echo "block: build/block/$$file was not written"; exit 1; }; \
+	done
+	@cat build/block/summary.txt
+
+# The testbench on the RTL and on the routed netlist with the models in verilog/
+block-sim:
+	tclsh block/simulate.tcl
+
 # Magic exits 0 on a missing script, so the script's presence is tested first
 hardening: layout
 	@test -f hardening/check.tcl || { echo "hardening: hardening/check.tcl is missing"; exit 1; }
@@ -70,6 +88,8 @@ test:
 	@$(call timed,extract)
 	@$(call timed,lib)
 	@$(call timed,verilog)
+	@$(call timed,block)
+	@$(call timed,block-sim)
 	@$(call timed,hardening)
 	@$(call timed,unit)
 	@$(call timed,signoff)

@@ -8,14 +8,14 @@ Cells sit on a guard-ringed row of our own, 5.04 um tall on a 0.48 um site (doc/
 
 | Command | What it does |
 |---|---|
-| `make` | builds the library: Magic layouts in build/mag, LEF in build/lef, extracted netlists in build/extracted, Liberty at both corners in build/lib and Verilog in build/verilog |
-| `make test` | builds, runs the hardening rules and the unit tests, then `signoff run signoff/epochsync.toml` on what was built, and prints signoff/pending |
+| `make` | builds the library: Magic layouts in build/mag, LEF in build/lef, extracted netlists in build/extracted, Liberty at both corners in build/lib, Verilog in build/verilog, and the routed block cdc_handshake in build/block |
+| `make test` | builds, runs the block's testbench, the hardening rules and the unit tests, then `signoff run signoff/epochsync.toml` on what was built, and prints signoff/pending |
 
-Other targets: `make extract` writes the netlists with `signoff extract`, `make lib` characterises them, `make verilog` writes the models from the committed lib/, `make views` copies the built LEF, Liberty and Verilog over the committed ones, and `make hardening` runs our hardening rules alone and writes the storage-node spacing report build/hardening/spacing.tsv. doc/characterisation.md describes the characteriser.
+Other targets: `make extract` writes the netlists with `signoff extract`, `make lib` characterises them, `make verilog` writes the models from the committed lib/, `make views` copies the built LEF, Liberty and Verilog over the committed ones, and `make hardening` runs our hardening rules alone and writes the storage-node spacing report build/hardening/spacing.tsv. `make block` synthesises, places and routes cdc_handshake and writes its GDS, and `make block-sim` runs its testbench on the RTL and on the routed netlist. doc/characterisation.md describes the characteriser, and doc/cdc_handshake.md the block.
 
 ## Tools
 
-The flow needs Magic, Netgen, ngspice, OpenROAD, Yosys, KLayout, tclsh with tcllib, GNU make, patch, the PDK in $PDK_ROOT, and `signoff`, the sign-off command installed on the machine. .ci/run installs the Debian packages it uses and stops with a message when a tool is missing.
+The flow needs Magic, Netgen, ngspice, OpenROAD, Yosys, KLayout, Icarus Verilog, tclsh with tcllib, GNU make, patch, the PDK in $PDK_ROOT, and `signoff`, the sign-off command installed on the machine. .ci/run installs the Debian packages it uses and stops with a message when a tool is missing.
 
 Sign-off is `signoff run`, whole. Only a run whose last line is SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and everything not yet met or built stands in signoff/pending with its reason. No release is made while that list holds a row.
 
@@ -32,7 +32,7 @@ Liberty is in lib/ at the two corners of the specification, typ_1p20V_25C (tt, 1
 
 ep_jamb_dff is the baseline flip-flop and synchroniser. Its Liberty has an ff group on the rising CK with setup and hold tables, and its Verilog model checks them with $setuphold. doc/ep_jamb_dff.md describes the circuit, the sizing and the layout, and bench/sizing/jamb.tcl sizes it on the schematic.
 
-ep_rsync_dff, the remaining logic, tie and fill cells and the routed block follow in later steps.
+cdc_handshake, a four-phase handshake between two clock domains, is synthesised by Yosys, placed and routed by OpenROAD on these four cells, and written to GDS by Magic. signoff's routed check runs the kit's DRC and LVS on it. It has no clock tree yet, because the library has no buffer. ep_rsync_dff and the remaining logic, tie and fill cells follow in later steps.
 
 ## Layout of the repository
 
@@ -43,10 +43,11 @@ ep_rsync_dff, the remaining logic, tie and fill cells and the routed block follo
 | char/ | the cell table, the characteriser, and the Liberty and Verilog writers |
 | tools/ | the ngspice worker pool shared by the characteriser and the benches |
 | bench/ | testbenches (sizing of the logic cells and of ep_jamb_dff on its schematic) |
+| block/ | the routed block cdc_handshake: RTL, testbench, Yosys, OpenROAD and Magic scripts |
 | lef/ | site LEF and committed cell LEF (equal to the built ones) |
 | lib/ | committed Liberty (equal to the built one within signoff's tolerance) |
 | verilog/ | Verilog models with specify blocks, written from lib/ |
 | hardening/ | our hardening rules, checked in Magic |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | tests/ | tcltest files, our own cases in tests/cases, planted faults in tests/faults |
-| doc/ | row template, characterisation, the ep_jamb_dff design note and the design review |
+| doc/ | row template, characterisation, the ep_jamb_dff design note, the block note and the design review |

@@ -10,6 +10,10 @@ There are no known misses. Each fault layout in tests/cases/hardening fails the 
 
 There are no known misses. The switch-level cells of tests/cases/char/ideal meet their hand figures within the tolerances that doc/characterisation.md gives.
 
+## block.test
+
+There are no known misses. Each planted bug in tests/faults/handshake_*.patch is found. handshake_stage, a synchroniser with one flop, passes the testbench itself and is found only by the latency of test fault-3 (doc/cdc_handshake.md, Testbench).
+
 ## verilog.test
 
 | Case | Cause |
