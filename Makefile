@@ -10,7 +10,7 @@ export CELLS
 timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1); status=$$?; \
 	echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout lef views extract lib verilog block block-sim hardening unit signoff test clean
+.PHONY: all layout lef views extract lib verilog block block-sim hardening hardening-block unit signoff test clean
 
 all: layout lef extract lib verilog block
 
@@ -60,7 +60,7 @@ block: lef
 	TMPDIR=/tmp yosys -q -l build/log/block_synth.txt -c $(BLOCK)/synth.tcl > /dev/null
 	openroad -no_init -no_splash -exit $(BLOCK)/pnr.tcl > build/log/block_pnr.txt 2>&1 || (tail -40 build/log/block_pnr.txt; exit 1)
 	$(MAGIC) $(BLOCK)/gds.tcl > build/log/block_gds.txt 2>&1 || (cat build/log/block_gds.txt; exit 1)
-	@for file in synth.v final.odb final.def final.v final.gds; do \
+	@for file in synth.v final.odb final.def final.v final.gds cdc_handshake.mag; do \
 	    test -s build/block/$$file || { echo "block: build/block/$$file was not written"; exit 1; }; \
 	done
 	@cat build/block/summary.txt
@@ -74,6 +74,11 @@ hardening: layout
 	@test -f hardening/check.tcl || { echo "hardening: hardening/check.tcl is missing"; exit 1; }
 	@mkdir -p build/hardening
 	MAG_DIR=build/mag SPACING_REPORT=build/hardening/spacing.tsv $(MAGIC) hardening/check.tcl
+
+# HR.5 on the routed block, which make block writes
+hardening-block:
+	@test -f hardening/check.tcl || { echo "hardening-block: hardening/check.tcl is missing"; exit 1; }
+	MAG_DIR=build/mag BLOCK_MAG=build/block/cdc_handshake.mag BLOCK_DEF=build/block/final.def $(MAGIC) hardening/check.tcl
 
 unit:
 	tclsh tests/all.tcl
@@ -91,6 +96,7 @@ test:
 	@$(call timed,block)
 	@$(call timed,block-sim)
 	@$(call timed,hardening)
+	@$(call timed,hardening-block)
 	@$(call timed,unit)
 	@$(call timed,signoff)
 	@echo "signoff/pending:"

@@ -4,6 +4,8 @@ namespace eval hardening {
     variable first_site 0.24
     variable outer_strip {ptap 0 ntap 5.04}    ;# centre line of the outer contacts
     variable ring_devices {ptap {nmos hvnmos} ntap {pmos hvpmos}}
+    variable row_height 5.04
+    variable end_cap ep_tap                    ;# one site wide
 
     # STORAGE NODES
     variable node_spacing 1.0                  ;# HR.3 limit, edge to edge
@@ -848,6 +850,192 @@ proc hardening::check_cell {mag_dir cell} {
     return $failed
 }
 
+# HR.5 RING CONTINUITY IN THE ROUTED BLOCK
+
+# Rows and placed components of a DEF, in microns. OpenROAD writes each
+# component on one line; any other form is refused rather than guessed.
+proc hardening::read_def {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\s*UNITS DISTANCE MICRONS (\d+) ;\s*$} $text -> units] || $units == 0} {
+        error "$path: no UNITS DISTANCE MICRONS line"
+    }
+    set rows {}
+    set components {}
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {[string match "ROW *" $line]} {
+            if {![regexp {^ROW (\S+) \S+ (-?\d+) (-?\d+) (N|FS) DO (\d+) BY 1 STEP (\d+) 0 ;$} $line \
+                    -> name x y orient sites step]} {
+                error "$path line $number: unread row \"$line\""
+            }
+            lappend rows [dict create name $name x [expr {double($x) / $units}] \
+                y [expr {double($y) / $units}] orient $orient \
+                width [expr {double($sites) * $step / $units}]]
+        } elseif {[regexp {^COMPONENTS \d+ ;$} $line]} {
+            set inside 1
+        } elseif {$line eq "END COMPONENTS"} {
+            set inside 0
+        } elseif {$inside} {
+            if {![regexp {^- (\S+) (\S+) .*\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\S+) ;$} $line \
+                    -> name master x y orient]} {
+                error "$path line $number: unread component \"$line\""
+            }
+            lappend components [dict create name $name master $master \
+                x [expr {double($x) / $units}] y [expr {double($y) / $units}]]
+        }
+    }
+    if {$inside} {
+        error "$path: COMPONENTS has no END"
+    }
+    if {![llength $rows]} {
+        error "$path: no ROW"
+    }
+    if {![llength $components]} {
+        error "$path: no placed component"
+    }
+    return [dict create rows $rows components $components]
+}
+
+# Parts of from..to that no interval covers, as {a b} pairs. Intervals may
+# come in any order, overlap or touch.
+proc hardening::uncovered {intervals from to} {
+    set gaps {}
+    set reach $from
+    foreach interval [lsort -real -index 0 $intervals] {
+        lassign $interval a b
+        if {$reach >= $to} {
+            break
+        }
+        if {$a > $reach} {
+            lappend gaps [list $reach [expr {min($a, $to)}]]
+        }
+        set reach [expr {max($reach, $b)}]
+    }
+    if {$reach < $to} {
+        lappend gaps [list $reach $to]
+    }
+    return $gaps
+}
+
+# The end caps of a row, left and right, or the problem found
+proc hardening::row_ends {row components} {
+    variable end_cap
+    set members {}
+    foreach component $components {
+        if {abs([dict get $component y] - [dict get $row y]) < 1e-6} {
+            lappend members $component
+        }
+    }
+    if {![llength $members]} {
+        return [list "no cell in the row" {} {}]
+    }
+    set members [lsort -real -command {apply {{a b} {
+        expr {[dict get $a x] < [dict get $b x] ? -1 : [dict get $a x] > [dict get $b x]}
+    }}} $members]
+    set first [lindex $members 0]
+    set last [lindex $members end]
+    set problems {}
+    foreach {side member} [list left $first right $last] {
+        if {[dict get $member master] ne $end_cap} {
+            lappend problems "$side end is [dict get $member name] ([dict get $member master]), not $end_cap"
+        }
+    }
+    return [list [join $problems {; }] $first $last]
+}
+
+proc hardening::rule_block_rings {block def} {
+    variable per_um
+    variable site
+    variable row_height
+    set strips 0
+    foreach row [dict get $def rows] {
+        set name [dict get $row name]
+        lassign [row_ends $row [dict get $def components]] problem first last
+        if {$problem ne ""} {
+            fail "row $name: $problem"
+            continue
+        }
+        set from [expr {round([dict get $first x] * $per_um)}]
+        set to [expr {round(([dict get $last x] + $site) * $per_um)}]
+
+        # An unflipped row has VSS and its ptap strip at the bottom
+        set bottom [expr {[dict get $row orient] eq "N" ? "ptap" : "ntap"}]
+        set top [expr {$bottom eq "ptap" ? "ntap" : "ptap"}]
+        foreach {tap y_um} [list $bottom [dict get $row y] $top [expr {[dict get $row y] + $row_height}]] {
+            set y [expr {round($y_um * $per_um)}]
+            box values [expr {$from - 1}] [expr {$y - 1}] [expr {$to + 1}] [expr {$y + 1}]
+            feedback clear
+            select area $tap,${tap}c
+            set intervals [lmap rect [selected_rects] {list [lindex $rect 0] [lindex $rect 2]}]
+            set gaps [uncovered $intervals $from $to]
+            foreach gap $gaps {
+                lassign $gap a b
+                fail "row $name: outer $tap strip at y = [um $y] um broken at x = [um $a]..[um $b] um"
+            }
+            incr strips
+        }
+    }
+    note "[count $strips {outer strip}] of [count [llength [dict get $def rows]] row] checked from end cap to end cap"
+}
+
+# HR.5 on a routed block: BLOCK_MAG is the block as Magic saved it from the
+# DEF, BLOCK_DEF the DEF for its rows, MAG_DIR the cell layouts
+proc hardening::check_block {} {
+    global env
+    variable per_um
+    variable failures
+    variable notes
+    foreach variable {BLOCK_MAG BLOCK_DEF MAG_DIR} {
+        if {![info exists env($variable)] || $env($variable) eq ""} {
+            puts "ERROR $variable is not set"
+            return 2
+        }
+    }
+    set path $env(BLOCK_MAG)
+    set block [file rootname [file tail $path]]
+    if {![file isfile $path]} {
+        puts "LOAD $block $path: no such file"
+        return 2
+    }
+    if {[catch {read_def $env(BLOCK_DEF)} def]} {
+        puts "LOAD $block $def"
+        return 2
+    }
+    quietly {
+        addpath $env(MAG_DIR)
+        load [file rootname $path]
+    }
+    if {![llength [cellname list children $block]]} {
+        puts "LOAD $block $path: the block has no cells"
+        return 2
+    }
+    set per_um [internal_scale]
+    quietly {
+        flatten ${block}_flat
+        load ${block}_flat
+    }
+
+    set failures {}
+    set notes {}
+    rule_block_rings $block $def
+    foreach place $failures {
+        puts "HR.5 $block $place"
+    }
+    if {[llength $failures]} {
+        return 1
+    }
+    puts "PASS $block HR.5: [join $notes {, }]"
+    return 0
+}
+
 # MAIN
 
 proc hardening::main {} {
@@ -862,6 +1050,10 @@ proc hardening::main {} {
     }
     if {$report ne ""} {
         file delete $report
+    }
+
+    if {[info exists env(BLOCK_MAG)] || [info exists env(BLOCK_DEF)]} {
+        return [check_block]
     }
 
     if {![info exists env(CELLS)] || [llength $env(CELLS)] == 0} {

@@ -16,7 +16,7 @@ file mkdir $run_root
 
 # MAGIC RUNS
 
-set run_variables {CELLS MAG_DIR CASE_DIR CELL_TABLE SPACING_REPORT}
+set run_variables {CELLS MAG_DIR CASE_DIR CELL_TABLE SPACING_REPORT BLOCK_MAG BLOCK_DEF}
 
 # Runs a Magic Tcl script in a fresh folder of its own, with the variables
 # the check and make.tcl read taken from the settings alone. Returns the
@@ -843,6 +843,171 @@ test cases-1 {case files match a fresh run of make.tcl} -body {
     }
     list $status [expr {$names eq $fresh_names}] $differ
 } -result {0 1 {}}
+
+# HR.5 ON A ROUTED BLOCK
+
+test uncovered-1 {touching and overlapping intervals cover the range in either order} -body {
+    set parts {{0 40} {40 70} {60 100}}
+    list [hardening::uncovered $parts 0 100] [hardening::uncovered [lreverse $parts] 0 100]
+} -result {{} {}}
+
+test uncovered-2 {a gap of one unit is found in either order} -body {
+    set parts {{0 40} {41 100}}
+    list [hardening::uncovered $parts 0 100] [hardening::uncovered [lreverse $parts] 0 100]
+} -result {{{40 41}} {{40 41}}}
+
+test uncovered-3 {ends one unit short on either side are found} -body {
+    list [hardening::uncovered {{1 100}} 0 100] [hardening::uncovered {{0 99}} 0 100] \
+        [hardening::uncovered {{-5 105}} 0 100] [hardening::uncovered {} 0 100]
+} -result {{{0 1}} {{99 100}} {} {{0 100}}}
+
+proc def_text {rows components} {
+    set lines [list "VERSION 5.8 ;" "UNITS DISTANCE MICRONS 1000 ;"]
+    foreach row $rows {
+        lappend lines $row
+    }
+    lappend lines "COMPONENTS [llength $components] ;" {*}$components "END COMPONENTS" "END DESIGN"
+    return [join $lines \n]
+}
+
+proc def_file {name text} {
+    global run_root
+    set path [file join $run_root $name.def]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+set row_0 "ROW ROW_0 ep_site 0 0 N DO 6 BY 1 STEP 480 0 ;"
+set row_1 "ROW ROW_1 ep_site 0 5040 FS DO 6 BY 1 STEP 480 0 ;"
+
+test def-1 {rows and components are read in microns} -body {
+    set def [hardening::read_def [def_file def-good [def_text [list $row_0 $row_1] \
+        {{- cap_0 ep_tap + SOURCE DIST + FIXED ( 0 0 ) N ;} {- u1 ep_inv_x1 + PLACED ( 480 5040 ) FS ;}}]]]
+    list [lmap row [dict get $def rows] {dict get $row orient}] [dict get [lindex [dict get $def rows] 1] y] \
+        [dict get [lindex [dict get $def rows] 0] width] [dict get [lindex [dict get $def components] 1] x]
+} -result {{N FS} 5.04 2.88 0.48}
+
+test def-2 {a missing DEF fails} -body {
+    hardening::read_def [file join $run_root nothere.def]
+} -returnCodes error -match glob -result {*nothere.def: no such file}
+
+test def-3 {a row in another form fails} -body {
+    hardening::read_def [def_file def-row [def_text [list "ROW ROW_0 ep_site 0 0 N DO 6 BY 2 STEP 480 5040 ;"] \
+        {{- cap_0 ep_tap + FIXED ( 0 0 ) N ;}}]]
+} -returnCodes error -match glob -result {*line 3: unread row "ROW ROW_0 ep_site 0 0 N DO 6 BY 2 STEP 480 5040 ;"}
+
+test def-4 {a component split over lines fails} -body {
+    hardening::read_def [def_file def-split [def_text [list $row_0] {{- cap_0 ep_tap} {+ FIXED ( 0 0 ) N ;}}]]
+} -returnCodes error -match glob -result {*line 5: unread component "- cap_0 ep_tap"}
+
+test def-5 {a DEF without units, rows or components fails} -body {
+    list [catch {hardening::read_def [def_file def-units [string map {{UNITS DISTANCE MICRONS 1000 ;} {}} \
+            [def_text [list $row_0] {{- cap_0 ep_tap + FIXED ( 0 0 ) N ;}}]]]} one] $one \
+        [catch {hardening::read_def [def_file def-norow [def_text {} {{- cap_0 ep_tap + FIXED ( 0 0 ) N ;}}]]} two] \
+        $two \
+        [catch {hardening::read_def [def_file def-nocell [def_text [list $row_0] {}]]} three] \
+        $three
+} -match glob -result {1 {*def-units.def: no UNITS DISTANCE MICRONS line} 1 {*def-norow.def: no ROW} 1 {*def-nocell.def: no placed component}}
+
+test ends-1 {a row must start and end with the end cap} -body {
+    set row [dict create name ROW_0 y 0.0]
+    set cells [list [dict create name a master ep_inv_x1 x 1.0 y 0.0] [dict create name b master ep_tap x 0.0 y 0.0] \
+        [dict create name c master ep_tap x 5.0 y 5.04]]
+    lindex [hardening::row_ends $row $cells] 0
+} -result {right end is a (ep_inv_x1), not ep_tap}
+
+# Blocks written as Magic saves a routed one: each row is {orientation y_um {master x_um ...}}.
+# The DEF gives the same placements, to the nanometre.
+set cell_width {ep_tap 0.48 ep_inv_x1 1.92}
+
+proc block_case {name rows} {
+    global run_root cell_width
+    set folder [file join $run_root blocks]
+    file mkdir $folder
+    set uses {}
+    set components {}
+    set row_lines {}
+    set number 0
+    foreach row $rows {
+        lassign $row orient y placements
+        set row_number [llength $row_lines]
+        lappend row_lines "ROW ROW_$row_number ep_site 0 [expr {round($y * 1000)}] $orient DO 6 BY 1 STEP 480 0 ;"
+        foreach {master x} $placements {
+            set instance ${master}_[incr number]
+            set dx [expr {round($x * 200)}]
+            if {$orient eq "N"} {
+                set transform "1 0 $dx 0 1 [expr {round($y * 200)}]"
+            } else {
+                set transform "1 0 $dx 0 -1 [expr {round(($y + 5.04) * 200)}]"
+            }
+            lappend uses "use $master  $instance" "timestamp 0" "transform $transform" \
+                "box 0 0 [expr {round([dict get $cell_width $master] * 200)}] 1008"
+            lappend components "- $instance $master + PLACED ( [expr {round($x * 1000)}] [expr {round($y * 1000)}] ) $orient ;"
+        }
+    }
+    set channel [open [file join $folder $name.mag] w]
+    puts $channel [join [list magic "tech ihp-sg13g2" "magscale 1 2" "timestamp 0" {*}$uses "<< end >>"] \n]
+    close $channel
+    set channel [open [file join $folder $name.def] w]
+    puts $channel [def_text $row_lines $components]
+    close $channel
+    return [list [file join $folder $name.mag] [file join $folder $name.def]]
+}
+
+proc block_check {name rows} {
+    global real
+    lassign [block_case $name $rows] mag def
+    return [check $name [dict create MAG_DIR $real BLOCK_MAG $mag BLOCK_DEF $def]]
+}
+
+set good_row {ep_tap 0 ep_inv_x1 0.48 ep_tap 2.40}
+
+test block-1 {two abutted rows pass, the flipped one sharing the ptap strip} -body {
+    block_check block_good [list [list N 0 $good_row] [list FS 5.04 $good_row]]
+} -result {0
+PASS block_good HR.5: 4 outer strips of 2 rows checked from end cap to end cap}
+
+test block-2 {an empty site breaks both strips of a lone row} -body {
+    block_check block_site [list [list N 0 {ep_tap 0 ep_inv_x1 0.48 ep_tap 2.88}]]
+} -result {1
+HR.5 block_site row ROW_0: outer ptap strip at y = 0.000 um broken at x = 2.525..2.755 um
+HR.5 block_site row ROW_0: outer ntap strip at y = 5.040 um broken at x = 2.525..2.755 um}
+
+# The ntap strip at y = 5.04 um is drawn by both rows, and the lower row's covers the gap
+test block-2b {an empty site in a flipped row breaks only the strip it does not share} -body {
+    block_check block_shared [list [list N 0 $good_row] [list FS 5.04 {ep_tap 0 ep_inv_x1 0.48 ep_tap 2.88}]]
+} -result {1
+HR.5 block_shared row ROW_1: outer ptap strip at y = 10.080 um broken at x = 2.525..2.755 um}
+
+test block-3 {cells 0.250 um apart still join their strips} -body {
+    block_check block_0p250 [list [list N 0 {ep_tap 0 ep_inv_x1 0.48 ep_tap 2.65}]]
+} -result {0
+PASS block_0p250 HR.5: 2 outer strips of 1 row checked from end cap to end cap}
+
+test block-4 {cells 0.255 um apart leave a gap of 5 nm in both strips} -body {
+    block_check block_0p255 [list [list N 0 {ep_tap 0 ep_inv_x1 0.48 ep_tap 2.655}]]
+} -result {1
+HR.5 block_0p255 row ROW_0: outer ptap strip at y = 0.000 um broken at x = 2.525..2.530 um
+HR.5 block_0p255 row ROW_0: outer ntap strip at y = 5.040 um broken at x = 2.525..2.530 um}
+
+test block-5 {a row that ends in a logic cell fails} -body {
+    block_check block_noend [list [list N 0 {ep_tap 0 ep_inv_x1 0.48}]]
+} -result {1
+HR.5 block_noend row ROW_0: right end is ep_inv_x1_2 (ep_inv_x1), not ep_tap}
+
+test block-6 {a missing block or DEF fails} -body {
+    lassign [block_case block_files [list [list N 0 $good_row]]] mag def
+    list [string map [list $run_root RUN] [check block-nomag [dict create MAG_DIR $real \
+            BLOCK_MAG [file join $run_root none.mag] BLOCK_DEF $def]]] \
+        [string map [list $run_root RUN] [check block-nodef [dict create MAG_DIR $real BLOCK_MAG $mag \
+            BLOCK_DEF [file join $run_root none.def]]]] \
+        [check block-nodir [dict create BLOCK_MAG $mag BLOCK_DEF $def]]
+} -result {{2
+LOAD none RUN/none.mag: no such file} {2
+LOAD block_files RUN/none.def: no such file} {2
+ERROR MAG_DIR is not set}}
 
 # Run folders are kept when a test failed
 set failures $::tcltest::numTests(Failed)

@@ -19,6 +19,9 @@ if {[catch {
     select top cell
     expand
     gds write $out/final.gds
+
+    # save renames the cell after the path it is given, so it comes after the GDS
+    save $out/$design
 } message]} {
     puts stderr "gds: $message"
     exit 1

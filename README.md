@@ -9,9 +9,9 @@ Cells sit on a guard-ringed row of our own, 5.04 um tall on a 0.48 um site (doc/
 | Command | What it does |
 |---|---|
 | `make` | builds the library: Magic layouts in build/mag, LEF in build/lef, extracted netlists in build/extracted, Liberty at both corners in build/lib, Verilog in build/verilog, and the routed block cdc_handshake in build/block |
-| `make test` | builds, runs the block's testbench, the hardening rules and the unit tests, then `signoff run signoff/epochsync.toml` on what was built, and prints signoff/pending |
+| `make test` | builds, runs the block's testbench, the hardening rules on the cells and on the block, and the unit tests, then `signoff run signoff/epochsync.toml` on what was built, and prints signoff/pending |
 
-Other targets: `make extract` writes the netlists with `signoff extract`, `make lib` characterises them, `make verilog` writes the models from the committed lib/, `make views` copies the built LEF, Liberty and Verilog over the committed ones, and `make hardening` runs our hardening rules alone and writes the storage-node spacing report build/hardening/spacing.tsv. `make block` synthesises, places and routes cdc_handshake and writes its GDS, and `make block-sim` runs its testbench on the RTL and on the routed netlist. doc/characterisation.md describes the characteriser, and doc/cdc_handshake.md the block.
+Other targets: `make extract` writes the netlists with `signoff extract`, `make lib` characterises them, `make verilog` writes the models from the committed lib/, `make views` copies the built LEF, Liberty and Verilog over the committed ones, and `make hardening` runs our hardening rules alone and writes the storage-node spacing report build/hardening/spacing.tsv. `make block` synthesises, places and routes cdc_handshake and writes its GDS, `make block-sim` runs its testbench on the RTL and on the routed netlist, and `make hardening-block` checks that the outer ring strips of every row of the routed block are unbroken (HR.5). doc/characterisation.md describes the characteriser, and doc/cdc_handshake.md the block.
 
 ## Tools
 

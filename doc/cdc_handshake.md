@@ -25,13 +25,13 @@ The held word is stable from the rising edge of req until ack has returned, so t
 
 ## Flow
 
-`make block` runs the three steps below in about 15 s and writes build/block/. `make block-sim` runs the testbench.
+`make block` runs the three steps below and writes build/block/. `make block-sim` runs the testbench.
 
 | Step | Script | Output |
 |---|---|---|
 | synthesis, Yosys Tcl | block/cdc_handshake/synth.tcl | synth.v |
 | place and route, OpenROAD Tcl | block/cdc_handshake/pnr.tcl | final.odb, final.def, final.v, summary.txt |
-| GDS, Magic Tcl | block/cdc_handshake/gds.tcl | final.gds |
+| GDS, Magic Tcl | block/cdc_handshake/gds.tcl | final.gds, and cdc_handshake.mag for HR.5 |
 
 Synthesis reads the committed typical Liberty. Flops are mapped by dfflibmap. abc refuses a Liberty file whose only combinational cells are an inverter and a NAND ("Library with only 2 cell classes cannot be used"), so abc maps the logic onto generic NAND and NOT gates and block/cells_map.v replaces them by ep_nand2_x1 and ep_inv_x1.
 
@@ -46,11 +46,11 @@ Place and route reads the kit's technology LEF, our site LEF and the LEF that `m
 
 There is no clock tree, because the library has no buffer yet. clk_a and clk_b each drive their flops directly, and the flow times them as ideal clocks.
 
-Magic reads the technology LEF, loads the cell layouts from build/mag, reads the DEF and writes final.gds.
+Magic reads the technology LEF, loads the cell layouts from build/mag, reads the DEF and writes final.gds. It then saves the block as cdc_handshake.mag, which `make hardening-block` reads for HR.5 (Row template, Hardening rules).
 
 ## Results
 
-These figures are from `make block` and `make block-sim`, run on the commit that added this note (build/block/summary.txt and build/block/sim.md).
+These figures are from `make block` and `make block-sim` in `.ci/run` on a fresh clone of the commit that added this note (build/block/summary.txt and build/block/sim.md). The HR.5 line is from the commit that added the check.
 
 | Figure | Value |
 |---|---|
@@ -60,8 +60,11 @@ These figures are from `make block` and `make block-sim`, run on the commit that
 | cell area | 2370.82 um2, of which the flops take 1814.40 um2 |
 | utilisation | 46.7 % |
 | routing | 0 violations after detailed routing, 0 antenna violations |
+| HR.5, `make hardening-block` | 28 outer strips of 14 rows unbroken from end cap to end cap |
 | worst slack, typical Liberty, ideal clocks | 4.955 ns setup and 0.424 ns hold |
-| flow wall time | 17 s for `make block` in `make test`, with `make lef` |
+| flow wall time | 14 s for `make block`, with `make lef` |
+
+The slack is set by block/cdc_handshake/cdc_handshake.sdc, which gives the testbench's periods, 2 ns of input and output delay, and no timed path between the clocks. The worst setup path runs from rst_b through an inverter, a NAND and an inverter to a clk_b flop. Without wires OpenSTA gives 7.3 - 2.0 - 0.145 (gates) - 0.169 (setup) = 4.986 ns on that path, and the stage delays and setup time it lists add up to that figure. The wires of the global route take 31 ps more. The worst hold path, 0.388 ns without wires, is a clk_a flop through a NAND and an inverter into another clk_a flop (0.285 ns of CK-to-Q and gates against a hold time of -0.103 ns).
 
 signoff's routed check passes on this block. It found every row cell as now drawn, 826 devices matched in LVS, and the kit's KLayout DRC found no violation. signoff notes that it does not check the block's timing, antennas or density there. The antenna and slack figures above come from our own flow (check_antennas and OpenSTA with wires from the global route), and the metal density of the block is not checked.
 

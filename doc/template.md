@@ -68,7 +68,7 @@ These are our own rules. `make hardening` checks them with hardening/check.tcl o
 | HR.4 | Every storage and filter node is labelled on Metal1 in the cell. |
 | HR.5 | In the routed block, the outer ptap and ntap strips of every row run unbroken from one end cap to the other. |
 
-HR.1 to HR.4 are checked now, and HR.5 comes with the routed block.
+`make hardening-block` checks HR.5 on the routed block cdc_handshake. It reads the rows and the placed cells from the DEF, and the geometry from the block as Magic saves it after reading that DEF (build/block/cdc_handshake.mag), flattened. Each row must begin and end with ep_tap. Along the centre line of each outer strip, the ptap or ntap diffusion and its contacts must cover the row from the left edge of its first end cap to the right edge of its last, with no gap of even one internal unit (5 nm). A strip that two rows share is whole when either row's cells cover it. Strips overhang each cell by 0.125 um, so two cells up to 0.250 um apart still join their strips, and a gap of one empty site leaves 0.230 um of each strip open.
 
 The storage node pairs and filter nodes of a cell are read from the `latches` and `filters` keys of its entry in the cell table, char/cells.tcl (another table file can be named in CELL_TABLE). A cell without a `latches` key holds no latch, so HR.3 and HR.4 do not apply, and its PASS line says so. A cell that is not in the table fails both rules, and so does an entry whose `latches` is not a list of node pairs.
 

@@ -4,7 +4,7 @@ A known miss is a test case that fails today. It stays in its test file under th
 
 ## hardening.test
 
-There are no known misses. Each fault layout in tests/cases/hardening fails the rule it was made for, the HR.3 layouts at or just past the limit pass, and the four real cells pass, ep_jamb_dff with both of its latches measured.
+There are no known misses. The HR.5 blocks that the test writes (two rows, an empty site, cells 0.250 and 0.255 um apart, a row without its end cap) give the expected verdicts. Each fault layout in tests/cases/hardening fails the rule it was made for, the HR.3 layouts at or just past the limit pass, and the four real cells pass, ep_jamb_dff with both of its latches measured.
 
 ## char.test, crosscheck.test, liberty.test, compare.test, ngspice.test and sizing.test
 
@@ -12,7 +12,7 @@ There are no known misses. The switch-level cells of tests/cases/char/ideal meet
 
 ## block.test
 
-There are no known misses. Each planted bug in tests/faults/handshake_*.patch is found. handshake_stage, a synchroniser with one flop, passes the testbench itself and is found only by the latency of test fault-3 (doc/cdc_handshake.md, Testbench).
+There are no known misses. Each planted bug in tests/faults/handshake_*.patch is found. handshake_stage, a synchroniser with one flop, passes the testbench itself and is found only by the latency of test fault-3 (cdc_handshake, Testbench).
 
 ## verilog.test
 
