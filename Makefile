@@ -1,5 +1,7 @@
 CELLS := ep_inv_x1 ep_nand2_x1 ep_tap ep_jamb_dff
 CONFIG := signoff/epochsync.toml
+# extracted for the FO4 second opinion in tests/meta.test
+KIT_CELLS := sg13g2_inv_1
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEF_HEADER := \# Written by make lef (layout/lef.tcl) from the Magic layout; edit layout/ instead.
@@ -33,7 +35,7 @@ lef: layout
 	cp lef/ep_site.lef build/lef/ep_site.lef
 
 extract: layout
-	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
 # LIBERTY AND VERILOG
 # Liberty is characterised on the extracted netlists; Verilog is written from the committed lib/

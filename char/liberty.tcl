@@ -273,6 +273,31 @@ proc liberty::value {table first {second ""}} {
     return [lindex [dict get $table rows] $row $column]
 }
 
+# Bilinear between the grid points around (first, second). A point outside the grid fails,
+# because the tables say nothing there.
+proc liberty::interpolate {table first second} {
+    set weights {}
+    foreach points [list [dict get $table index_1] [dict get $table index_2]] value [list $first $second] {
+        if {[llength $points] < 2} {
+            error "a table needs two points on each index to interpolate"
+        }
+        if {$value < [lindex $points 0] || $value > [lindex $points end]} {
+            error "$value lies outside the index {$points}"
+        }
+        set low 0
+        while {$low < [llength $points] - 2 && $value > [lindex $points [expr {$low + 1}]]} {
+            incr low
+        }
+        set share [expr {($value - [lindex $points $low]) / double([lindex $points $low+1] - [lindex $points $low])}]
+        lappend weights $low $share
+    }
+    lassign $weights row across column down
+    set rows [dict get $table rows]
+    set top [expr {(1 - $down) * [lindex $rows $row $column] + $down * [lindex $rows $row $column+1]}]
+    set bottom [expr {(1 - $down) * [lindex $rows $row+1 $column] + $down * [lindex $rows $row+1 $column+1]}]
+    return [expr {(1 - $across) * $top + $across * $bottom}]
+}
+
 # WRITER
 # data holds the library's name, corner, grid and cells, as char/characterise.tcl builds it.
 

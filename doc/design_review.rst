@@ -3,7 +3,7 @@ Design review
 
 DR-1 to DR-11 are the findings of the plan's design review, held before any design work, each a failing case worked through the plan. The R2 rows are a second set of cases, found later by reading the plan and the specification. DR-12 was found while fixing the row template.
 
-The R2 cases concern ep_rsync_dff, the MTBF tool and the results page, none of which is built yet, so they were worked through by arithmetic and not simulated. They hold for the plan as written. Where a part is not built yet, the fix is written here as the rule that part must follow, and the case stands on signoff/pending until it is covered.
+The R2 cases concern ep_rsync_dff, the MTBF tool and the results page. They were worked through by arithmetic when found. tools/mtbf.tcl now exists and its tests reproduce R2-1 and R2-2, and the meta bench measures the slave's tau on ep_jamb_dff. ep_rsync_dff and the results page are not built yet, so the fix for those parts is written here as the rule they must follow, and each such case stands on signoff/pending until it is covered.
 
 .. list-table::
    :header-rows: 1
@@ -43,12 +43,12 @@ The R2 cases concern ep_rsync_dff, the MTBF tool and the results page, none of w
      - The tau bench timed CK-to-Q on both sides of d0, but on the old-value side Q never switches, so tau0 and the mismatch could not be formed.
      - high
      - tau1 is measured with Q low and D rising, tau0 with Q high and D falling, each fitted on the side where Q switches.
-     - ideal-latch test on both sides, spec:*_tau_match (pending, step 5)
+     - tests/meta.test latch-1 and latch-2, the ideal latch on both sides (passing). spec:jamb_tau_match is measured by meta_jamb and fails at 18 % and 19 % (pending, see doc/meta.md)
    * - DR-7
      - With the deepest fitted offset equal to the final bisection bracket, the position of d0 inside the bracket alone gave up to 9 % tau mismatch on a symmetric latch.
      - medium
      - The final bracket is at least 100 times smaller than the smallest fitted offset, and parameters reach ngspice at full precision.
-     - ideal-latch test with the balance point at a bracket edge (pending, step 5)
+     - tests/meta.test latch-4 and latch-5, the ideal latch with its balance point on a probe of the first round, and latch-3, the final bracket against the smallest offset (passing)
    * - DR-8
      - Critical charge bisected until the stored value flips has no upper bracket on BOOST, FA and FB, so the bench would time out or print its cap as a value.
      - high
@@ -63,7 +63,7 @@ The R2 cases concern ep_rsync_dff, the MTBF tool and the results page, none of w
      - The small-signal estimate read C as PSP's intrinsic cgg and cdd and counted the A to B coupling once at most, so tau_ss came out 11 or 1.5 times off on a bare pair.
      - medium
      - C counts every device capacitance at the node and twice the A to B coupling. The ideal latch gets a coupling capacitor, with tau = (C + 2 Cc) / (gm - 1/R).
-     - spec:*_tau_ss and the ideal-latch test (pending, step 5)
+     - tests/meta.test latch-6 and small-1, the ideal latch with a coupling capacitor against its hand value (passing). spec:jamb_tau_ss at both corners (passing)
    * - DR-11
      - Setup and hold tables of 5 by 5 with the tau, charge and fault runs would take over two hours on a 2-core machine.
      - medium
@@ -78,12 +78,12 @@ The R2 cases concern ep_rsync_dff, the MTBF tool and the results page, none of w
      - ep_rsync_dff at 0.6 V with an 8 ns clock: the master resolves with tau 240 ps only until CK falls at 4 ns. If FA or FB is switching then, the slave closes near balance and resolves with its own unboosted tau, which no row limits. A slave tau of 2 ns would give an exponent of about 18.7 where the MTBF tool uses 33.3.
      - high
      - The meta bench must also measure the slave's tau, by dropping CK while the master resolves, at the corners and at 0.6 V, under a limit of our own. tools/mtbf.tcl must use the master's tau over the high phase and the slave's over the low phase.
-     - review:slave_tau (pending, steps 5 and 6)
+     - meta_jamb prints tau_slave_ps at both corners, and tests/mtbf.test slave-1 to slave-4 cover the split exponent (passing). No row limits the slave's tau and ep_rsync_dff is not built, so review:slave_tau stays pending
    * - R2-2
      - For ep_sync2 a user enters n = 2. At 500 MHz, tau 200 ps, t_a 200 ps and t_setup + t_cq of 0.6 ns, only one interval of 1.4 ns lies between the two flops, so P_sf is 9.1e-5. T_w = n (T_clock - t_setup - t_cq) gives 2.8 ns and 8.3e-8, about 1,100 times too good. The lecture test supplies T_w directly and cannot see it.
      - high
      - In tools/mtbf.tcl, n counts flops and T_w = (n - 1)(T_clock - t_setup - t_cq), plus a last-stage slack only when the user states one. The tests cover T_w for two and three flops as well as the lecture example.
-     - review:mtbf_stages (pending, step 5)
+     - tests/mtbf.test chain-1 to chain-4 and lecture-1 (passing)
    * - R2-3
      - With Q = 0 and CK low, D rises, the master stores 1 and its filter output falls. D falls just before CK rises, leaving A and B near balance. At 0.6 V the filter output is still low when the slave opens, so Q is set to 1, and it falls late if the master resolves to 0. The meta bench always starts with master and Q equal, and checks only while both filter outputs are high.
      - high

@@ -111,6 +111,22 @@ test read-3a {an index point is matched within 1e-9 ns, and not just past it} -b
     list [liberty::value $table 0.0966000009 0.001] [catch {liberty::value $table 0.0966000011 0.001}]
 } -result {0.03 1}
 
+# A 2 by 3 table whose value is 10 * first + second, so bilinear reads are exact
+set plane [dict create index_1 {0.1 0.3} index_2 {1.0 2.0 4.0} rows {{2.0 3.0 5.0} {4.0 5.0 7.0}}]
+
+test interpolate-1 {between grid points a plane is read exactly, on either index} -body {
+    list [format %.4f [liberty::interpolate $plane 0.2 1.5]] [format %.4f [liberty::interpolate $plane 0.25 3.0]]
+} -result {3.5000 5.5000}
+
+test interpolate-2 {a grid point reads its own value} -body {
+    liberty::interpolate $plane 0.3 2.0
+} -result 5.0
+
+test interpolate-3 {just past either end of an index fails} -body {
+    list [catch {liberty::interpolate $plane 0.30001 2.0} message] $message \
+        [catch {liberty::interpolate $plane 0.2 0.999} other] $other
+} -result {1 {0.30001 lies outside the index {0.1 0.3}} 1 {0.999 lies outside the index {1.0 2.0 4.0}}}
+
 test read-4 {table with a missing row} -body {
     liberty::table [liberty::timing [liberty::cell [liberty::parse $text] cell_a] Y B] cell_fall
 } -returnCodes error -result {cell_fall has 1 rows, expected 2}

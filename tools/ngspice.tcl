@@ -53,6 +53,11 @@ proc spice::number {value} {
     return [format %.15g $value]
 }
 
+# Every digit of a double, for offsets far below the times they are added to
+proc spice::exact {value} {
+    return [format %.17g $value]
+}
+
 # NETLISTS
 proc spice::read_subckt {text name} {
     set lines {}

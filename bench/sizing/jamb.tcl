@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. tools ngspice.tcl]
 source [file join $here .. .. tools options.tcl]
+source [file join $here .. .. tools figures.tcl]
 
 namespace eval jamb {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -453,12 +454,10 @@ proc jamb::write_outcome {values direction vdd} {
 }
 
 proc jamb::mismatch {rise fall} {
-    foreach value [list $rise $fall] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "CK-to-Q '$value' is not a positive number"
-        }
+    if {[catch {mismatch_pct $rise $fall} value]} {
+        error "CK-to-Q $value"
     }
-    return [expr {100.0 * abs($rise - $fall) / (($rise + $fall) / 2.0)}]
+    return $value
 }
 
 proc jamb::check_match {rise fall limit} {

@@ -1,0 +1,3 @@
+* meta bench tests
+.param vdd=1.2
+.temp 27

@@ -11,7 +11,7 @@ Cells sit on a guard-ringed row of our own, 5.04 um tall on a 0.48 um site (doc/
 | `make` | builds the library: Magic layouts in build/mag, LEF in build/lef, extracted netlists in build/extracted, Liberty at both corners in build/lib, Verilog in build/verilog, and the routed block cdc_handshake in build/block |
 | `make test` | builds, runs the block's testbench, the hardening rules on the cells and on the block, and the unit tests, then `signoff run signoff/epochsync.toml` on what was built, and prints signoff/pending |
 
-Other targets: `make extract` writes the netlists with `signoff extract`, `make lib` characterises them, `make verilog` writes the models from the committed lib/, `make views` copies the built LEF, Liberty and Verilog over the committed ones, and `make hardening` runs our hardening rules alone and writes the storage-node spacing report build/hardening/spacing.tsv. `make block` synthesises, places and routes cdc_handshake and writes its GDS, `make block-sim` runs its testbench on the RTL and on the routed netlist, and `make hardening-block` checks that the outer ring strips of every row of the routed block are unbroken (HR.5). doc/characterisation.md describes the characteriser, and doc/cdc_handshake.md the block.
+Other targets: `make extract` writes the netlists with `signoff extract` (and that of the kit's sg13g2_inv_1, for a test), `make lib` characterises them, `make verilog` writes the models from the committed lib/, `make views` copies the built LEF, Liberty and Verilog over the committed ones, and `make hardening` runs our hardening rules alone and writes the storage-node spacing report build/hardening/spacing.tsv. `make block` synthesises, places and routes cdc_handshake and writes its GDS, `make block-sim` runs its testbench on the RTL and on the routed netlist, and `make hardening-block` checks that the outer ring strips of every row of the routed block are unbroken (HR.5). doc/characterisation.md describes the characteriser, and doc/cdc_handshake.md the block.
 
 ## Tools
 
@@ -32,6 +32,8 @@ Liberty is in lib/ at the two corners of the specification, typ_1p20V_25C (tt, 1
 
 ep_jamb_dff is the baseline flip-flop and synchroniser. Its Liberty has an ff group on the rising CK with setup and hold tables, and its Verilog model checks them with $setuphold. doc/ep_jamb_dff.md describes the circuit, the sizing and the layout, and bench/sizing/jamb.tcl sizes it on the schematic.
 
+Its metastability time constant is measured by bench/meta.tcl, which signoff runs as the bench meta_jamb on the extracted cell: tau is 50.7 ps at typ and 96.2 ps at slow, against a row of 65 ps (doc/meta.md). tools/mtbf.tcl turns tau, t_a and the clocking into a failure probability and an MTBF, for example `tclsh tools/mtbf.tcl -ta 60.4e-12 -fclock 100e6 -tau 50.71e-12 -flops 2 -overhead 0.35e-9`.
+
 cdc_handshake, a four-phase handshake between two clock domains, is synthesised by Yosys, placed and routed by OpenROAD on these four cells, and written to GDS by Magic. signoff's routed check runs the kit's DRC and LVS on it. It has no clock tree yet, because the library has no buffer. ep_rsync_dff and the remaining logic, tie and fill cells follow in later steps.
 
 ## Layout of the repository
@@ -41,8 +43,8 @@ cdc_handshake, a four-phase handshake between two clock domains, is synthesised 
 | layout/ | Magic Tcl generators, one per cell, over shared procs in lib.tcl |
 | cdl/ | schematics, written as source |
 | char/ | the cell table, the characteriser, and the Liberty and Verilog writers |
-| tools/ | the ngspice worker pool shared by the characteriser and the benches |
-| bench/ | testbenches (sizing of the logic cells and of ep_jamb_dff on its schematic) |
+| tools/ | the ngspice worker pool shared by the characteriser and the benches, and the MTBF tool |
+| bench/ | testbenches: sizing of the logic cells and of ep_jamb_dff on its schematic, and the metastability bench |
 | block/ | the routed block cdc_handshake: RTL, testbench, Yosys, OpenROAD and Magic scripts |
 | lef/ | site LEF and committed cell LEF (equal to the built ones) |
 | lib/ | committed Liberty (equal to the built one within signoff's tolerance) |
@@ -50,4 +52,4 @@ cdc_handshake, a four-phase handshake between two clock domains, is synthesised 
 | hardening/ | our hardening rules, checked in Magic |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | tests/ | tcltest files, our own cases in tests/cases, planted faults in tests/faults |
-| doc/ | row template, characterisation, the ep_jamb_dff design note, the block note and the design review |
+| doc/ | row template, characterisation, the ep_jamb_dff design note, the metastability bench, the block note and the design review |

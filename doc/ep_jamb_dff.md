@@ -31,7 +31,7 @@ The clock device of each master stack sits next to the storage node. While the m
 
 ### Sizing
 
-The write of the master is a ratio fight. The set stack must pull A below the trip point of the pair while the pair's p device, whose gate B is still low, holds A up. The fight is hardest at 0.6 V. The stacks are three parallel pairs of 0.8 um fingers, because two pairs never write the master at tt, 27 C or at ss, -25 C. The pair p device is 1.2 um. A p device of 0.8 um gives the same CK-to-Q at both corners and writes faster at 0.6 V, and one of 1.6 um writes far more slowly. The 1.2 um device was kept for the transconductance it adds while the pair resolves, which the sizing bench does not measure. The meta_jamb bench of a later step measures the time constant, and the p width is to be revisited with it.
+The write of the master is a ratio fight. The set stack must pull A below the trip point of the pair while the pair's p device, whose gate B is still low, holds A up. The fight is hardest at 0.6 V. The stacks are three parallel pairs of 0.8 um fingers, because two pairs never write the master at tt, 27 C or at ss, -25 C. The pair p device is 1.2 um. A p device of 0.8 um gives the same CK-to-Q at both corners and writes faster at 0.6 V, and one of 1.6 um writes far more slowly. The 1.2 um device was kept for the transconductance it adds while the pair resolves, which the sizing bench does not measure. The meta_jamb bench now measures the time constant (doc/meta.md), and the p width is to be revisited with it when A and B are shortened.
 
 The n devices of the two clock inverters were 0.5 um on the schematic. In the first characterisation of the extracted layout, the CKS net carried 4.3 fF of wiring, and Q fell 37 ps later than it rose at the first grid point of the typical Liberty (174.1 ps against 211.2 ps at 18.6 ps and 1 fF), a mismatch of 19 %. Both n devices are 0.8 um now, and the committed typical Liberty gives 174.2 ps against 195.2 ps there, 11 %. In scratch runs on the extracted netlist, raising MN1 alone gave nearly all of that gain, but the two devices share one strip, so MN0 was raised with it.
 
@@ -76,4 +76,4 @@ Magic writes nBuLay under the whole NWell, and the kit's rule NBL.e keeps n diff
 
 By the generator's coordinates, the A and B diffusions of the stacks stand 1.6 um apart.
 
-The set stacks stand next to the pair, so that A and B run about equally far: A on Metal1 from the set stacks to the slave's last column, and B on 0.16 um poly from the reset stacks to the slave's first column. In the extracted netlist (`signoff extract`, 2026-12-20) the wiring adds 8.9 fF to A and 5.4 fF to B, of which 3.4 fF of A's is to VDD, mostly along the rail. Before the stacks were swapped and the poly narrowed, A carried 10.7 fF and B 4.8 fF. This capacitance adds to the time constant of the pair, which the meta_jamb bench will measure.
+The set stacks stand next to the pair, so that A and B run about equally far: A on Metal1 from the set stacks to the slave's last column, and B on 0.16 um poly from the reset stacks to the slave's first column. In the extracted netlist (`signoff extract`, 2026-12-20) the wiring adds 8.9 fF to A and 5.4 fF to B, of which 3.4 fF of A's is to VDD, mostly along the rail. Before the stacks were swapped and the poly narrowed, A carried 10.7 fF and B 4.8 fF. This capacitance adds to the time constant of the pair. The meta_jamb bench puts the wiring at 10.1 fF of A's 21.7 fF and 6.6 fF of B's 17.4 fF at the held point at typ, each with the A to B coupling counted twice, and measures tau at 50.7 ps at typ and 96.2 ps at slow, over the 65 ps row (doc/meta.md, Results).

@@ -10,6 +10,10 @@ There are no known misses. The HR.5 blocks that the test writes (two rows, an em
 
 There are no known misses. The switch-level cells of tests/cases/char/ideal meet their hand figures within the tolerances that doc/characterisation.md gives.
 
+## meta.test and mtbf.test
+
+There are no known misses. The ideal latch meets its hand tau within 1 % on both sides and with its balance point on a bracket edge, and the kit's sg13g2_inv_1 and our CK-to-Q meet their Liberty within 1 %. Two weaknesses are not cases yet. The tests never run the slave search, because the ideal latch has no slave, so tau_slave is seen only on ep_jamb_dff. The t_a estimate takes the far side of each balance point from the other edge's fit, and no test or second simulation checks that side.
+
 ## block.test
 
 There are no known misses. Each planted bug in tests/faults/handshake_*.patch is found. handshake_stage, a synchroniser with one flop, passes the testbench itself and is found only by the latency of test fault-3 (cdc_handshake, Testbench).

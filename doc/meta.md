@@ -1,0 +1,116 @@
+# Metastability bench
+
+bench/meta.tcl measures how fast a flip-flop leaves its balance point. signoff runs it as the command bench meta_jamb on the extracted ep_jamb_dff at both corners of the specification, and judges the rows jamb_tau, jamb_tau_match, jamb_ckq_match and jamb_tau_ss and the stretch row jamb_tau_fo4 on what it prints. The same script serves any cell with pins D, CK and Q whose storage nodes are labelled, so the ideal latch of the tests and, later, ep_rsync_dff go through it unchanged. Its ngspice runs go through the worker pool of tools/ngspice.tcl, one run folder each under $SIGNOFF_DIR/runs.
+
+## Stimulus
+
+A known value is clocked in first, at a rising CK edge 1 ns before the one that is timed. tau1 is measured with Q low and D rising, tau0 with Q high and D falling, so on the fitted side Q always switches (DR-6). The offset d is the time from CK at half the swing to D at half the swing, and the balance point d0 is the offset at which the master no longer takes the new value.
+
+| Item | Value |
+|---|---|
+| CK | PWL ramp of 31 ps (18.6 ps from 20 to 80 %, the least slew of the kit's tables) |
+| D | B-source, a cubic step over the same 31 ps |
+| Load on Q | 2 fF |
+| Options | gear, reltol 1e-6, abstol 1e-15, vntol 1e-9, trtol 1e7 |
+| Time step | fixed, tau_ss / 50, at most 3.1 ps (1.06 ps at typ, 1.98 ps at slow) |
+| Window | 40 tau_ss past the edge, doubled at most twice |
+
+## Bisection
+
+Each round tries evenly spaced offsets inside every open bracket, as many as there are workers, starting from 400 ps either side of the edge. The search ends when the bracket is 1e-20 s wide, 100 times below the smallest fitted offset of 1e-18 s, so where d0 lies inside it moves the fit by under 1 % (DR-7). Every time reaches ngspice with 17 significant digits. A run is stopped as soon as its outcome is decided, which is when one master node falls below 15 % of VDD, read from half the nominal CK-to-Q after the edge on. A bracket whose ends were never both seen is an error, and so is a run that has not decided when its longest window ends.
+
+Two effects of the simulator had to be removed before offsets below 1e-14 s meant anything.
+
+- With ngspice's own step control, the step sequence changes from one offset to the next, and with it the balance point, by about 1e-15 s. Bisections reported outcomes out of order at a bracket of 2e-15 s, and delays went flat below offsets of 1e-14 s. The step is therefore held at its largest value (trtol lifts the error control) and D is a smooth function of time with no breakpoints, so every run of a search takes the same steps. With both in place a scan at 1e-18 s spacing around d0 was in order, and every search of the runs below ended with none out of order.
+- A stop condition on time puts a breakpoint where it starts. A probe and a delay run at the same offset must therefore share their stop conditions up to the outcome, or they see different balance points. The delay run goes on to Q after the outcome with `delete all`, a new condition on Q and `resume`.
+
+## Fit
+
+Eight offsets a decade apart, from 1e-11 s to 1e-18 s before d0 (measured from the middle of the final bracket), are run on each side. The delay is taken from CK at half the swing to Q at 90 % of its swing on a rise and 10 % on a fall. Half the swing does not serve, because on the D-falling side Q of ep_jamb_dff reaches half the swing some 100 ps before the master's new-side node falls to 15 % of VDD at the deepest offset (see Findings). Delay is fitted by least squares on ln(d0 - d) over the deep part, the points at least three tau past the nominal delay at the same level, and the set is found again from each fit until it stays the same. The bench prints the fitted range, the residual, the final bracket and the count of outcomes out of order.
+
+t_a of one side is the offset at which the fitted line meets the nominal delay, exp((c - t_nominal) / tau). For a D edge near its balance point the window has two sides, the one where the master takes the new value and the one where it falls back. The second resolves as the master does on the other edge's fitted side, so ta_ps is the sum of the two sides' values. This is an estimate for the MTBF tool and is not a row of the specification.
+
+The time the master's new-side node falls to 15 % of VDD is fitted in the same way against the edge and printed as tau1_nodes_ps and tau0_nodes_ps. It is the latch's own time constant, without the slave and the output stage.
+
+## Small-signal estimate
+
+The held point is found with CK and D high. A source on A is swept with B free, and the balance is where that source carries no current, first on a 1.2 mV grid and then on a 4.8 uV grid around it. Both nodes are then held there and driven in turn by 1 V of AC at 10 MHz, which gives the admittance matrix Y of the two nodes with every other net at AC ground.
+
+| Quantity | From Y |
+|---|---|
+| C1 | (Im Y_AA - Im Y_AB) / omega: the capacitance of A with B held, plus the A to B coupling once more |
+| Gm1 | Re Y_AB - Re Y_AA: the transconductance from B less the conductance at A |
+| tau_ss | sqrt(C1 C2 / (Gm1 Gm2)) |
+
+The matrix holds every device capacitance (intrinsic, overlap and junction) and every wiring capacitor of the extracted netlist at the operating point, and counts the coupling twice, as DR-10 asks. We read it as one matrix rather than summing PSP's per-device operating-point values, because PSP reports gm, gds and its charges in its own source and drain order, which it swaps where the extracted drain is the lower node, and gives cgg without the overlaps. The wiring share is taken from the capacitors of the extracted netlist at each node, with the capacitor to the other storage node counted twice, and the device share is the rest.
+
+## Slave
+
+For tau_slave, CK falls again one nominal CK-to-Q after the edge, while the master is still near balance, and the outcome is read from the slave nodes SA and SB instead of A and B. Its balance point is bisected and its delays fitted in the same way, timed from CK falling, with the nominal CK-to-Q of Q rising as the reference for the deep part. Only Q resolving to 1 is measured. No row limits this figure yet (R2-1).
+
+## FO4
+
+A chain of the extracted ep_inv_x1 in which each stage drives four copies is driven by a 30 ps ramp. The third stage is timed from input to output at half the swing, and FO4 is the mean of its rise and fall. tau_fo4 is tau over FO4, printed beside the published ratio of about 1 to 3 for comparison only.
+
+## Checks
+
+tests/meta.test runs the bench's procedures on an ideal latch (tests/cases/meta/ideal_latch.sp: two VCCS, nodes of 10 fF, a coupling of 2 fF, gm 200 uS and R 50 kohm, so tau = (C + 2 Cc) / (gm - 1/R) = 77.78 ps) and on kit cells.
+
+| Test | What it holds |
+|---|---|
+| latch-1, latch-2 | tau1 and tau0 within 5 % of the hand value (77.38 ps each in our runs) |
+| latch-3 | at least four deep points, final bracket 100 times under the smallest offset |
+| latch-4, latch-5 | the same within 5 % with d0 on a probe of the first round, so on an edge of every later bracket |
+| latch-6, small-1, small-2 | tau_ss, C1, Gm1 and the coupling against the hand values within 1 %; a point that does not regenerate fails |
+| latch-7 | a latch whose Q stage is 300 tau slow fails with "did not resolve within" |
+| fit-1 to fit-5, pair-1, narrow-1 to 4 | the fit, the deep set just either side of three tau, t_a, the mismatch of unequal taus in both orders, the bracket logic |
+| read-1 to read-5, settings-1 to 3 | garbled and missing ngspice output, a missing netlist, a garbled supply, a cell without CK |
+| ckq-1 | CK-to-Q of the extracted ep_jamb_dff in this bench against the committed typical Liberty at 18.6 ps and 2 fF: 181.1 and 202.1 ps against 179.9 and 200.5 ps |
+| fo4-1 | FO4 of the kit's sg13g2_inv_1, extracted by `make extract`, against the kit's typical Liberty at the timed stage's input slews and four A pins: 66.2 ps against 66.6 ps, within 30 % |
+
+## Results
+
+From `signoff run signoff/epochsync.toml --only spec` on 2026-12-20, on the tree of the commit that adds this page (build/signoff/epochsync/spec/meta_jamb). Both corners ran at once on 8 cores.
+
+| Figure | typ_1p20V_25C | slow_1p08V_125C | Row |
+|---|---|---|---|
+| tau (greater of tau1 and tau0) | 50.71 ps | 96.24 ps | at most 65 ps: passes at typ, fails at slow |
+| tau1 | 50.71 ps | 96.24 ps | |
+| tau0 | 42.19 ps | 79.28 ps | |
+| tau mismatch | 18.35 % | 19.33 % | at most 10 %: fails |
+| tau1 and tau0 on the master nodes | 51.27 and 51.03 ps | 96.91 and 96.47 ps | |
+| tau_ss | 52.84 ps | 99.08 ps | |
+| tau / tau_ss | 0.960 | 0.971 | 0.5 to 2.0: passes |
+| t_a (tau1 side plus tau0 side) | 60.4 ps (44.4 + 16.0) | 85.1 ps (56.1 + 29.0) | |
+| CK-to-Q rise and fall | 181.1 and 202.1 ps | 305.5 and 323.2 ps | |
+| CK-to-Q mismatch | 10.94 % | 5.62 % | at most 15 %: passes |
+| tau_slave (on Q, and on SA and SB) | 90.3 and 88.9 ps | 178.2 and 176.0 ps | none yet |
+| FO4 | 79.4 ps | 125.9 ps | |
+| tau / FO4 | 0.639 | 0.765 | stretch, printed only |
+| fit residual tau1, tau0, slave | 1.1, 5.7, 1.7 ps | 1.3, 15.9, 2.3 ps | |
+| bench wall time | 180 s | 160 s | |
+
+Capacitance of the storage nodes at the held point (A and B at 0.569 V at typ, 0.513 V at slow):
+
+| Node | typ total | wiring | devices | slow total | wiring | devices |
+|---|---|---|---|---|---|---|
+| A | 21.67 fF | 10.09 fF | 11.58 fF | 21.10 fF | 10.09 fF | 11.01 fF |
+| B | 17.43 fF | 6.62 fF | 10.81 fF | 17.04 fF | 6.62 fF | 10.42 fF |
+
+Each total counts the A to B coupling twice. The coupling itself is 3.70 fF at typ (3.58 fF at slow), of which 1.21 fF is wiring and the rest comes from the devices between the two nodes.
+
+## Findings
+
+- tau at the slow corner is 96 ps against the 65 ps row, as the review's bisection found (R3-1). Wiring is 47 % of A and 38 % of B, so the layout rework that shortens A and B is the next step.
+- On Q, tau0 comes out 18 to 19 % under tau1, while the master nodes alone agree within 0.5 %. While the master sits at balance with CK high, the slave's pull-up and pull-down on SA are both partly on, and SA drifts from 0.2 V to 0.7 V on the D-falling side. Q then falls sooner after the master resolves, the deeper the offset, which flattens the Q curve. On the D-rising side SA stays low and the curve is straight (residual 1.1 ps). The Q figures are the ones the rows judge, so jamb_tau_match stays open. The same drift means Q of ep_jamb_dff can stand near half the swing while the master is still metastable, which ep_rsync_dff's filter is meant to prevent.
+- The slave's own tau is 1.8 times the master's at both corners. With tools/mtbf.tcl this matters only when CK falls before the master resolves, but it is the figure to use for the low phase.
+- tau / FO4 is 0.64 and 0.77, well above the published ratio of about 1 to 3 for a jamb latch, again because of the wiring on A and B.
+
+## MTBF tool
+
+tools/mtbf.tcl computes P_sf = t_a f_clock exp(-T_w / tau) and MTBF = 1 / (f_data P_sf). For a chain of n flops, T_w = (n - 1)(T_clock - t_setup - t_cq), plus a slack after the last flop only when it is given (R2-2). With a slave tau, each interval resolves with the master's tau over the high phase (duty times the period) and with the slave's over the rest, from which setup and CK-to-Q are taken (R2-1). Stated slack is counted at the greater tau.
+
+    tclsh tools/mtbf.tcl -ta 200e-12 -fclock 500e6 -tau 200e-12 -tw 4.2e-9 -fdata 1e6
+    tclsh tools/mtbf.tcl -ta 60.4e-12 -fclock 100e6 -tau 50.71e-12 -flops 2 -overhead 0.35e-9 -tau_slave 90.3e-12
+
+tests/mtbf.test holds the lecture example (7.6e-11), two flops at 500 MHz (9.1e-5), three flops (0.1 exp(-14) = 8.3e-8), the review's 8 ns case (exponent 18.67 with a 2 ns slave tau, 33.33 without), slack at the greater tau in both orders, and bad input.
