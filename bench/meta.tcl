@@ -58,9 +58,9 @@ namespace eval meta {
 proc meta::settings {arguments} {
     variable storage
     variable slave
-    set usage "usage: meta.tcl ?-header FILE? ?-netlist FILE? ?-dir DIR? ?-vdd V? ?-cell NAME?\
+    set usage "usage: meta.tcl ?-header FILE? ?-netlist FILE? ?-dir DIR? ?-vdd V? ?-temp C? ?-cell NAME?\
 ?-inverter NAME? ?-storage {A B}? ?-slave {SA SB}? ?-jobs N? ?-bracket {LOW HIGH}?"
-    set defaults [dict create -header "" -netlist "" -dir "" -vdd "" -cell ep_jamb_dff \
+    set defaults [dict create -header "" -netlist "" -dir "" -vdd "" -temp "" -cell ep_jamb_dff \
         -inverter ep_inv_x1 -storage $storage -slave $slave -jobs "" -bracket ""]
     set options [parse_options $arguments $defaults $usage]
     foreach {option variable} {-header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -dir SIGNOFF_DIR -vdd SIGNOFF_VDD} {
@@ -79,6 +79,13 @@ proc meta::settings {arguments} {
     set vdd [dict get $options -vdd]
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "the supply must be a positive number of volts, got '$vdd'"
+    }
+    set temp [dict get $options -temp]
+    if {$temp eq "" && [info exists ::env(SIGNOFF_TEMP)]} {
+        set temp $::env(SIGNOFF_TEMP)
+    }
+    if {$temp ne "" && ![string is double -strict $temp]} {
+        error "the temperature must be a number of degrees C, got '$temp'"
     }
     # nproc follows OMP_NUM_THREADS, which signoff sets to 1 for each simulator's own threads
     set jobs [dict get $options -jobs]
@@ -104,7 +111,7 @@ proc meta::settings {arguments} {
         }
     }
     set settings [dict create header [file normalize [dict get $options -header]] netlist $netlist \
-        dir [file normalize [dict get $options -dir]] vdd $vdd cell [dict get $options -cell] pins $pins \
+        dir [file normalize [dict get $options -dir]] vdd $vdd temp $temp cell [dict get $options -cell] pins $pins \
         inverter [dict get $options -inverter] storage [dict get $options -storage] jobs $jobs \
         slave [dict get $options -slave] bracket [dict get $options -bracket] wiring [wiring $text [dict get $options -cell]]]
     if {[dict get $settings inverter] ne ""} {
@@ -211,10 +218,19 @@ proc meta::probe {settings node} {
     return "v(xdut.$node)"
 }
 
+# The header and the netlist, and the temperature again when one is given
+proc meta::includes {settings title} {
+    set lines [list "* $title" ".include [dict get $settings header]" ".include [dict get $settings netlist]"]
+    if {[dict exists $settings temp] && [dict get $settings temp] ne ""} {
+        lappend lines ".temp [spice::exact [dict get $settings temp]]"
+    }
+    return $lines
+}
+
 proc meta::top {settings title sources} {
     variable load
     set vdd [dict get $settings vdd]
-    set lines [list "* $title" ".include [dict get $settings header]" ".include [dict get $settings netlist]" \
+    set lines [list {*}[includes $settings $title] \
         "VVDD vdd 0 [spice::exact $vdd]" "VVSS vss 0 0" {*}$sources \
         [spice::instance DUT [dict get $settings cell] [dict get $settings pins] [nets $settings]] \
         "CLOAD q 0 [spice::exact $load]"]
@@ -500,8 +516,7 @@ proc meta::fo4_deck {settings} {
     set rise_at $fo4_start
     set fall_at [expr {$fo4_start + $fo4_half}]
     set wave [list 0 0 $rise_at 0 [expr {$rise_at + $fo4_ramp}] $vdd $fall_at $vdd [expr {$fall_at + $fo4_ramp}] 0]
-    set lines [list "* FO4 of $cell" ".include [dict get $settings header]" ".include [dict get $settings netlist]" \
-        "VVDD vdd 0 [spice::exact $vdd]" "VIN n0 0 [pwl $wave]"]
+    set lines [list {*}[includes $settings "FO4 of $cell"] "VVDD vdd 0 [spice::exact $vdd]" "VIN n0 0 [pwl $wave]"]
     for {set stage 1} {$stage <= 4} {incr stage} {
         set in n[expr {$stage - 1}]
         set out n$stage

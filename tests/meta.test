@@ -187,6 +187,18 @@ test settings-2 {a garbled supply fails} -body {
         -dir $scratch -vdd 1,2 -cell ideal_latch -inverter ""]} message] $message
 } -result {1 {the supply must be a positive number of volts, got '1,2'}}
 
+test settings-4 {a garbled temperature fails} -body {
+    list [catch {meta::settings [list -header [file join $cases header.spice] -netlist [file join $cases ideal_latch.sp] \
+        -dir $scratch -vdd 1.2 -temp 2S -cell ideal_latch -inverter ""]} message] $message
+} -result {1 {the temperature must be a number of degrees C, got '2S'}}
+
+test settings-5 {a given temperature follows the header in every deck} -body {
+    set settings [meta::settings [list -header [file join $cases header.spice] -netlist [file join $cases ideal_latch.sp] \
+        -dir $scratch -vdd 1.2 -temp 125 -cell ideal_latch -inverter "" -slave ""]]
+    dict set settings nominal 0.0
+    lrange [split [meta::transient_deck $settings probe master 1 0.0 1e-9] \n] 1 3
+} -match glob -result {{.include *header.spice} {.include *ideal_latch.sp} {.temp 125}}
+
 test settings-3 {a cell without a CK pin fails} -body {
     set netlist [file join $scratch nock.sp]
     spice::write_text $netlist ".subckt nock D Q VDD VSS\nR1 D Q 1k\n.ends\n"

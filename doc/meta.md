@@ -1,6 +1,6 @@
 # Metastability bench
 
-bench/meta.tcl measures how fast a flip-flop leaves its balance point. signoff runs it as the command bench meta_jamb on the extracted ep_jamb_dff at both corners of the specification, and judges the rows jamb_tau, jamb_tau_match, jamb_ckq_match and jamb_tau_ss and the stretch row jamb_tau_fo4 on what it prints. The same script serves any cell with pins D, CK and Q whose storage nodes are labelled, so the ideal latch of the tests and, later, ep_rsync_dff go through it unchanged. Its ngspice runs go through the worker pool of tools/ngspice.tcl, one run folder each under $SIGNOFF_DIR/runs.
+bench/meta.tcl measures how fast a flip-flop leaves its balance point. signoff runs it as the command bench meta_jamb on the extracted ep_jamb_dff at both corners of the specification, and judges the rows jamb_tau, jamb_tau_match, jamb_ckq_match and jamb_tau_ss and the stretch row jamb_tau_fo4 on what it prints. The same script serves any cell with pins D, CK and Q whose storage nodes are labelled, so the ideal latch of the tests and, later, ep_rsync_dff go through it unchanged. Its decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST, take the supply from SIGNOFF_VDD and repeat the temperature of SIGNOFF_TEMP, and its ngspice runs go through the worker pool of tools/ngspice.tcl, one run folder each under $SIGNOFF_DIR/runs. As nproc follows OMP_NUM_THREADS, which signoff sets to 1, the pool counts the cores with that variable unset.
 
 ## Stimulus
 
@@ -64,7 +64,7 @@ tests/meta.test runs the bench's procedures on an ideal latch (tests/cases/meta/
 | latch-6, small-1, small-2 | tau_ss, C1, Gm1 and the coupling against the hand values within 1 %; a point that does not regenerate fails |
 | latch-7 | a latch whose Q stage is 300 tau slow fails with "did not resolve within" |
 | fit-1 to fit-5, pair-1, narrow-1 to 4 | the fit, the deep set just either side of three tau, t_a, the mismatch of unequal taus in both orders, the bracket logic |
-| read-1 to read-5, settings-1 to 3 | garbled and missing ngspice output, a missing netlist, a garbled supply, a cell without CK |
+| read-1 to read-5, settings-1 to 5 | garbled and missing ngspice output, a missing netlist, a garbled supply or temperature, a cell without CK, the temperature in the decks |
 | ckq-1 | CK-to-Q of the extracted ep_jamb_dff in this bench against the committed typical Liberty at 18.6 ps and 2 fF: 181.1 and 202.1 ps against 179.9 and 200.5 ps |
 | fo4-1 | FO4 of the kit's sg13g2_inv_1, extracted by `make extract`, against the kit's typical Liberty at the timed stage's input slews and four A pins: 66.2 ps against 66.6 ps, within 30 % |
 
