@@ -120,7 +120,14 @@ proc meta::settings {arguments} {
     return $settings
 }
 
-# Capacitors of the cell's own netlist, as a dict of sorted node pairs and farads
+# Net of a node in an extraction with resistance, where Magic names the pieces of a
+# net NET__label<k>x[tn]<i> or NET__a_<x>_<y>[tn]<i>
+proc meta::net_of {node} {
+    regsub {__(label[0-9]+x|a_n?[0-9]+_n?[0-9]+)[tn][0-9]+$} [string tolower $node] {} net
+    return $net
+}
+
+# Capacitors of the cell's own netlist, as a dict of sorted net pairs and farads
 proc meta::wiring {text cell} {
     set wiring [dict create]
     foreach line [spice::read_subckt $text $cell] {
@@ -131,7 +138,7 @@ proc meta::wiring {text cell} {
         }
         lassign $words name first second value
         set farads [farads $value]
-        set key [lsort [list [string tolower $first] [string tolower $second]]]
+        set key [lsort [list [net_of $first] [net_of $second]]]
         if {[dict exists $wiring $key]} {
             set farads [expr {[dict get $wiring $key] + $farads}]
         }
@@ -152,16 +159,22 @@ proc meta::farads {value} {
     error "capacitance '$value' cannot be read"
 }
 
-# Wiring at a node: to every other net, and to the other storage node counted once more
+# Wiring at a node: to every other net, and to the other storage node counted once more.
+# A node that no capacitor touches has been named differently, not drawn without wire.
 proc meta::node_wiring {wiring node other} {
     set total 0.0
     set coupling 0.0
+    set found 0
     dict for {pair farads} $wiring {
         if {$node ni $pair || [lindex $pair 0] eq [lindex $pair 1]} continue
+        set found 1
         set total [expr {$total + $farads}]
         if {$other in $pair} {
             set coupling [expr {$coupling + $farads}]
         }
+    }
+    if {!$found} {
+        error "no capacitor of the netlist touches $node"
     }
     return [dict create to_others $total coupling $coupling effective [expr {$total + $coupling}]]
 }

@@ -28,19 +28,21 @@ MN15 R3 DN VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
 * MASTER PAIR
 MN16 A B VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
 MN16B A B VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
-MP16 A B VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
+MN16C A B VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
+MP16 A B VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=1 m=1
 MN17 B A VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
 MN17B B A VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
-MP17 B A VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
+MN17C B A VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
+MP17 B A VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=1 m=1
 * SLAVE DRIVERS: SA = !B and SB = !A while CK is high
-MN18 SA CKD SA1 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MN19 SA1 B VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MP18 SA CKS SA2 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
-MP19 SA2 B VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
-MN20 SB CKD SB1 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MN21 SB1 A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MP20 SB CKS SB2 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
-MP21 SB2 A VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+MN18 SA CKD SA1 VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+MN19 SA1 B VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+MP18 SA CKS SA2 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MP19 SA2 B VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MN20 SB CKD SB1 VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+MN21 SB1 A VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+MP20 SB CKS SB2 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MP21 SB2 A VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
 * SLAVE KEEPERS: SA = !SB and SB = !SA while CK is low
 MN22 SA CKS KA1 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MN23 KA1 SB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
@@ -51,6 +53,6 @@ MN25 KB1 SA VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MP24 SB CKD KB2 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
 MP25 KB2 SA VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
 * OUTPUT
-MN26 Q SA VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN26 Q SA VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
 MP26 Q SA VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ENDS

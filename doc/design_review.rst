@@ -1,7 +1,7 @@
 Design review
 =============
 
-DR-1 to DR-11 are the findings of the plan's design review, held before any design work, each a failing case worked through the plan. The R2 rows are a second set of cases, found later by reading the plan and the specification. DR-12 was found while fixing the row template.
+DR-1 to DR-11 are the findings of the plan's design review, held before any design work, each a failing case worked through the plan. The R2 rows are a second set of cases, found later by reading the plan and the specification. DR-12 was found while fixing the row template, and R3-1 by a tau measurement of the first drawn flop.
 
 The R2 cases concern ep_rsync_dff, the MTBF tool and the results page. They were worked through by arithmetic when found. tools/mtbf.tcl now exists and its tests reproduce R2-1 and R2-2, and the meta bench measures the slave's tau on ep_jamb_dff. ep_rsync_dff and the results page are not built yet, so the fix for those parts is written here as the rule they must follow, and each such case stands on signoff/pending until it is covered.
 
@@ -23,7 +23,7 @@ The R2 cases concern ep_rsync_dff, the MTBF tool and the results page. They were
      - A limit of 40 ps on the jamb latch's tau at the slow corner sat at the floor of a bare conventional pair (39 to 46 ps), before slave and wiring.
      - high
      - The locked limit is 65 ps.
-     - spec:jamb_tau (pending, step 5)
+     - spec:jamb_tau at both corners, 63.6 ps at slow after R3-1 (passing)
    * - DR-3
      - The plan's ep_rsync_dff figures were about 2.5 times low, leaving rsync_tau and rsync_tau_lv no room for extraction.
      - high
@@ -33,7 +33,7 @@ The R2 cases concern ep_rsync_dff, the MTBF tool and the results page. They were
      - A pull-down-only slave read through one inverter gives two stages to Q on one edge and three on the other, about 40 % CK-to-Q mismatch against a 15 % limit.
      - high
      - The slave is written in both directions while CK is high, and both edges of Q pass through the same number of stages.
-     - spec:jamb_ckq_match, spec:rsync_ckq_match (pending, steps 3 and 6)
+     - spec:jamb_ckq_match at both corners, 9.4 % and 4.7 % (passing); spec:rsync_ckq_match (pending, step 6)
    * - DR-5
      - In ep_rsync_dff with CK high near d0, FA = FB = 1 turns on both halves of a jamb slave, so Q pulses during metastability and one side of the tau curve goes flat.
      - high
@@ -43,7 +43,7 @@ The R2 cases concern ep_rsync_dff, the MTBF tool and the results page. They were
      - The tau bench timed CK-to-Q on both sides of d0, but on the old-value side Q never switches, so tau0 and the mismatch could not be formed.
      - high
      - tau1 is measured with Q low and D rising, tau0 with Q high and D falling, each fitted on the side where Q switches.
-     - tests/meta.test latch-1 and latch-2, the ideal latch on both sides (passing). spec:jamb_tau_match is measured by meta_jamb and fails at 18 % and 19 % (pending, see doc/meta.md)
+     - tests/meta.test latch-1 and latch-2, the ideal latch on both sides (passing). spec:jamb_tau_match at both corners, 5.1 % and 4.7 % (passing, doc/meta.md)
    * - DR-7
      - With the deepest fitted offset equal to the final bisection bracket, the position of d0 inside the bracket alone gave up to 9 % tau mismatch on a symmetric latch.
      - medium
@@ -94,3 +94,8 @@ The R2 cases concern ep_rsync_dff, the MTBF tool and the results page. They were
      - high
      - After signoff run, make test compares every figure of doc/results/ with the fresh report.json within a stated tolerance, and fails on a difference or a missing figure.
      - review:stale_results (pending, step 9)
+   * - R3-1
+     - ep_jamb_dff as first drawn: A ran under the VDD rail to the slave's last column and B on 0.16 um poly to its first, with 8.9 fF and 5.4 fF of wiring and 1.2 fF between them. A bisection of the extracted netlist gave tau of 96 ps at ss 1.08 V 125 C against the 65 ps row, and 53 ps with that wiring deleted. The plan budgeted wire only for ep_rsync_dff.
+     - high
+     - The master is redrawn in two halves that face each other across a gap, each with the stacks and the inverter of one node and joined on the poly between the inner strips, with the slave's input devices beside the half that drives A and no storage node along the rail or a clock lane. The pair is resized with the meta bench (n 2.4 um, p 1.5 um per inverter), and the library is extracted with parasitics = "rc". The wiring is now 3.8 fF on A and 3.9 fF on B, of which 0.6 fF lies between them, against 8.9 and 5.4 fF (doc/ep_jamb_dff.md).
+     - spec:jamb_tau at both corners, 34.1 ps at typ and 63.6 ps at slow (passing)

@@ -397,3 +397,13 @@ proc ep::node_label {name x y} {
     box [fmt [expr {$x - 0.01}]] [fmt [expr {$y - 0.01}]] [fmt [expr {$x + 0.01}]] [fmt [expr {$y + 0.01}]]
     label $name c m1
 }
+
+# Poly stub from a bus at y_bus to a contact at y_contact, in a gap between strips, with
+# Metal1 from the contact to y
+proc ep::stub {x y_bus y_contact y} {
+    set low [expr {min($y_bus, $y_contact) - 0.08}]
+    set high [expr {max($y_bus, $y_contact) + 0.08}]
+    rect poly [expr {$x - 0.08}] $low [expr {$x + 0.08}] $high
+    poly_contact $x $y_contact h
+    wire [list $x $y_contact $x $y]
+}

@@ -76,10 +76,10 @@ library (epochsync_slow_1p08V_125C) {
   }
   cell (ep_inv_x1) {
     area : 9.6768;
-    cell_leakage_power : 301.306;
+    cell_leakage_power : 301.307;
     leakage_power () {
       when : "!A";
-      value : 131.914;
+      value : 131.916;
     }
     leakage_power () {
       when : "A";
@@ -97,9 +97,9 @@ library (epochsync_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00360309;
-      rise_capacitance : 0.003605;
-      fall_capacitance : 0.00360119;
+      capacitance : 0.00360332;
+      rise_capacitance : 0.00360506;
+      fall_capacitance : 0.00360157;
       max_transition : 1.263;
     }
     pin (Y) {
@@ -116,44 +116,44 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0289129, 0.0516341, 0.127383, 0.306155, 0.80306", \
-            "0.0585804, 0.0860999, 0.162205, 0.341434, 0.838598", \
-            "0.100816, 0.160324, 0.268166, 0.447629, 0.945054", \
-            "0.130397, 0.21821, 0.38149, 0.590504, 1.08775", \
-            "0.164358, 0.290248, 0.535926, 0.849574, 1.37369" \
+            "0.0289905, 0.0517855, 0.127745, 0.30701, 0.805282", \
+            "0.058658, 0.0862249, 0.162548, 0.342269, 0.840803", \
+            "0.100918, 0.160483, 0.268462, 0.448408, 0.947204", \
+            "0.130524, 0.218396, 0.381838, 0.591207, 1.08983", \
+            "0.164522, 0.29047, 0.53634, 0.850335, 1.37561" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0199551, 0.0508156, 0.158282, 0.41399, 1.12553", \
-            "0.0352318, 0.0560656, 0.158316, 0.414004, 1.12554", \
-            "0.0786891, 0.111548, 0.184278, 0.414224, 1.12554", \
-            "0.120664, 0.171462, 0.262108, 0.444901, 1.12554", \
-            "0.186213, 0.264008, 0.402822, 0.58101, 1.14995" \
+            "0.0200396, 0.0509806, 0.158761, 0.415226, 1.12888", \
+            "0.0352981, 0.0562113, 0.158795, 0.415237, 1.12888", \
+            "0.0787657, 0.111674, 0.184666, 0.415446, 1.12888", \
+            "0.12076, 0.171607, 0.26244, 0.445991, 1.12888", \
+            "0.18634, 0.264189, 0.403196, 0.581878, 1.15309" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0267314, 0.0460135, 0.1103, 0.262168, 0.68437", \
-            "0.056492, 0.081596, 0.146233, 0.298443, 0.720825", \
-            "0.101671, 0.15612, 0.25439, 0.4076, 0.83004", \
-            "0.136544, 0.217638, 0.366949, 0.554793, 0.976511", \
-            "0.181429, 0.299375, 0.525625, 0.811987, 1.2705" \
+            "0.0268603, 0.0462418, 0.110821, 0.263376, 0.687486", \
+            "0.0566353, 0.0817836, 0.146724, 0.299626, 0.723916", \
+            "0.101855, 0.15638, 0.254843, 0.4087, 0.833054", \
+            "0.136761, 0.217947, 0.367498, 0.555782, 0.979422", \
+            "0.181701, 0.299747, 0.526285, 0.813166, 1.2732" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0158803, 0.0404711, 0.126123, 0.329934, 0.897066", \
-            "0.030677, 0.0465077, 0.126152, 0.32995, 0.897072", \
-            "0.072315, 0.0999582, 0.155412, 0.331189, 0.897071", \
-            "0.113826, 0.157474, 0.232531, 0.367316, 0.897072", \
-            "0.179552, 0.248497, 0.365924, 0.510543, 0.932151" \
+            "0.0160062, 0.040717, 0.126793, 0.331614, 0.901554", \
+            "0.0307892, 0.0467072, 0.126834, 0.331629, 0.90156", \
+            "0.072464, 0.100159, 0.155936, 0.332818, 0.901561", \
+            "0.114, 0.15772, 0.23302, 0.368735, 0.901559", \
+            "0.179759, 0.248797, 0.366504, 0.51168, 0.936248" \
           );
         }
       }
@@ -163,22 +163,22 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.00371513, 0.00388114, 0.00397363, 0.00400462, 0.00401724", \
-            "0.00355019, 0.00365252, 0.00383502, 0.0039414, 0.00399453", \
-            "0.00371752, 0.00367744, 0.00371794, 0.00382993, 0.00393285", \
-            "0.00410255, 0.00393963, 0.00381131, 0.00381563, 0.00389813", \
-            "0.00502582, 0.00466561, 0.00425315, 0.0040149, 0.00393886" \
+            "0.00371516, 0.0038813, 0.00397481, 0.0040057, 0.00401832", \
+            "0.00355033, 0.00365325, 0.00383556, 0.0039415, 0.00399453", \
+            "0.00371765, 0.00367755, 0.00371837, 0.00383047, 0.00393393", \
+            "0.00410264, 0.00393943, 0.00381131, 0.00381595, 0.00389921", \
+            "0.0050257, 0.00466518, 0.00425261, 0.00401468, 0.00393886" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "-0.000404036, -0.00024683, -0.000163948, -0.000138882, -0.000129165", \
-            "-0.000595801, -0.000470679, -0.000287939, -0.000194832, -0.000151151", \
-            "-0.000431329, -0.000465706, -0.0004038, -0.000287881, -0.000197213", \
-            "-2.69722e-05, -0.000188448, -0.000311317, -0.000294557, -0.000219402", \
-            "0.000931427, 0.000582424, 0.000160344, -8.02161e-05, -0.000157777" \
+            "-0.000404314, -0.000246982, -0.000164209, -0.000139211, -0.000129525", \
+            "-0.000595917, -0.000470512, -0.0002878, -0.000194851, -0.000151275", \
+            "-0.000431505, -0.000465808, -0.000403651, -0.000287713, -0.00019719", \
+            "-2.73902e-05, -0.000188817, -0.000311448, -0.000294449, -0.000219319", \
+            "0.000930454, 0.000581538, 0.000159689, -8.05023e-05, -0.000157789" \
           );
         }
       }
@@ -215,18 +215,18 @@ library (epochsync_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00327556;
-      rise_capacitance : 0.00330851;
-      fall_capacitance : 0.00324261;
+      capacitance : 0.00327575;
+      rise_capacitance : 0.00330847;
+      fall_capacitance : 0.00324303;
       max_transition : 1.263;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00331657;
-      rise_capacitance : 0.00331881;
-      fall_capacitance : 0.00331432;
+      capacitance : 0.00331675;
+      rise_capacitance : 0.00331883;
+      fall_capacitance : 0.00331468;
       max_transition : 1.263;
     }
     pin (Y) {
@@ -243,44 +243,44 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0536933, 0.0885291, 0.205703, 0.482011, 1.24941", \
-            "0.0878051, 0.12284, 0.24078, 0.517582, 1.28524", \
-            "0.165919, 0.222544, 0.347813, 0.62484, 1.39287", \
-            "0.229994, 0.31477, 0.489315, 0.769167, 1.53709", \
-            "0.316269, 0.440852, 0.704982, 1.05879, 1.82608" \
+            "0.0538457, 0.0887815, 0.206271, 0.483319, 1.25277", \
+            "0.0879281, 0.123068, 0.241327, 0.518869, 1.28858", \
+            "0.166071, 0.222767, 0.348299, 0.626072, 1.39615", \
+            "0.23017, 0.315028, 0.48978, 0.770323, 1.5403", \
+            "0.316479, 0.441156, 0.705538, 1.0598, 1.82914" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0447981, 0.092708, 0.258717, 0.652973, 1.74917", \
-            "0.0487789, 0.0928122, 0.258741, 0.652982, 1.74917", \
-            "0.0985824, 0.134465, 0.265773, 0.65298, 1.74917", \
-            "0.151517, 0.205032, 0.319687, 0.657723, 1.74917", \
-            "0.231426, 0.31505, 0.472775, 0.741674, 1.74917" \
+            "0.044942, 0.0929814, 0.259458, 0.654845, 1.75419", \
+            "0.0489046, 0.0930766, 0.259477, 0.654851, 1.75419", \
+            "0.0986951, 0.134655, 0.266456, 0.654853, 1.75419", \
+            "0.151655, 0.205241, 0.320266, 0.659527, 1.75419", \
+            "0.231596, 0.315298, 0.4733, 0.743238, 1.75419" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0498927, 0.0813649, 0.189175, 0.44502, 1.15668", \
-            "0.0812798, 0.113277, 0.221749, 0.47791, 1.18972", \
-            "0.139052, 0.191228, 0.312279, 0.569209, 1.28146", \
-            "0.182072, 0.260656, 0.42316, 0.690694, 1.40363", \
-            "0.228559, 0.349857, 0.589058, 0.926546, 1.64734" \
+            "0.0500732, 0.081643, 0.189771, 0.446363, 1.16011", \
+            "0.0814394, 0.113537, 0.222328, 0.479239, 1.19313", \
+            "0.139237, 0.191498, 0.312812, 0.570494, 1.28482", \
+            "0.182275, 0.260955, 0.423721, 0.691922, 1.40694", \
+            "0.228788, 0.3502, 0.589702, 0.927767, 1.65055" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0321954, 0.0730671, 0.215178, 0.553259, 1.49399", \
-            "0.0354727, 0.0733718, 0.215206, 0.553272, 1.49399", \
-            "0.0684679, 0.104917, 0.223614, 0.553271, 1.49399", \
-            "0.110721, 0.154834, 0.268511, 0.562327, 1.49399", \
-            "0.185925, 0.245235, 0.37882, 0.636402, 1.49764" \
+            "0.0323203, 0.0733206, 0.215894, 0.555072, 1.49885", \
+            "0.0355913, 0.0736099, 0.215919, 0.555081, 1.49886", \
+            "0.068569, 0.10513, 0.224284, 0.555084, 1.49886", \
+            "0.110856, 0.155067, 0.269084, 0.564056, 1.49886", \
+            "0.186092, 0.245507, 0.379426, 0.63794, 1.50242" \
           );
         }
       }
@@ -292,44 +292,44 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0446735, 0.079706, 0.196606, 0.47259, 1.23974", \
-            "0.0785144, 0.11341, 0.231382, 0.508166, 1.27573", \
-            "0.143335, 0.208078, 0.337756, 0.614935, 1.38314", \
-            "0.195121, 0.291805, 0.477201, 0.75886, 1.5271", \
-            "0.264787, 0.405279, 0.685625, 1.04808, 1.81569" \
+            "0.0447972, 0.0799263, 0.197137, 0.473859, 1.24306", \
+            "0.0786215, 0.113608, 0.231898, 0.509419, 1.27903", \
+            "0.143469, 0.208282, 0.338215, 0.616134, 1.38639", \
+            "0.195273, 0.292042, 0.477651, 0.759984, 1.53028", \
+            "0.264967, 0.405556, 0.686159, 1.04907, 1.81873" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0364848, 0.0840278, 0.249503, 0.643228, 1.73882", \
-            "0.044001, 0.0845836, 0.249525, 0.643237, 1.73882", \
-            "0.0963603, 0.132832, 0.25808, 0.643238, 1.73882", \
-            "0.147364, 0.202726, 0.315431, 0.648701, 1.73882", \
-            "0.224795, 0.310893, 0.470461, 0.735516, 1.73882" \
+            "0.0365868, 0.084262, 0.250212, 0.645069, 1.74381", \
+            "0.0440815, 0.0848011, 0.250231, 0.645073, 1.74381", \
+            "0.0964496, 0.133001, 0.258725, 0.645076, 1.74381", \
+            "0.147469, 0.202911, 0.315964, 0.650467, 1.74381", \
+            "0.224928, 0.311119, 0.47097, 0.73704, 1.74381" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.042305, 0.0741683, 0.182187, 0.438095, 1.14979", \
-            "0.0714706, 0.104593, 0.21332, 0.469636, 1.18152", \
-            "0.120703, 0.182611, 0.308593, 0.564715, 1.27673", \
-            "0.155778, 0.24599, 0.425913, 0.693186, 1.4045", \
-            "0.194734, 0.32482, 0.589207, 0.947113, 1.66126" \
+            "0.0424249, 0.0743867, 0.182723, 0.439379, 1.15315", \
+            "0.0715804, 0.104786, 0.213835, 0.4709, 1.18486", \
+            "0.120844, 0.182831, 0.309046, 0.56592, 1.28002", \
+            "0.155946, 0.246246, 0.426399, 0.694309, 1.40771", \
+            "0.194938, 0.325127, 0.589788, 0.948197, 1.66431" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0321933, 0.0730664, 0.215179, 0.553259, 1.49399", \
-            "0.0412987, 0.074701, 0.215209, 0.553271, 1.49399", \
-            "0.088848, 0.124242, 0.228917, 0.553272, 1.49399", \
-            "0.136973, 0.18773, 0.293502, 0.566135, 1.49399", \
-            "0.213288, 0.289603, 0.437666, 0.669523, 1.49796" \
+            "0.0323198, 0.0733194, 0.215895, 0.555072, 1.49885", \
+            "0.0413718, 0.0749397, 0.215917, 0.555082, 1.49886", \
+            "0.0889513, 0.124434, 0.229562, 0.555082, 1.49886", \
+            "0.137102, 0.187939, 0.294005, 0.567833, 1.49886", \
+            "0.213446, 0.289851, 0.438203, 0.670959, 1.50272" \
           );
         }
       }
@@ -339,22 +339,22 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.00549766, 0.0055756, 0.00564774, 0.00570217, 0.005755", \
-            "0.0052745, 0.00538526, 0.00554757, 0.00565266, 0.00573011", \
-            "0.00530363, 0.00532788, 0.005435, 0.00557184, 0.00568893", \
-            "0.00552588, 0.0054753, 0.00546505, 0.00554443, 0.00566282", \
-            "0.00611762, 0.0059552, 0.00574385, 0.00564989, 0.00567756" \
+            "0.00549818, 0.00557605, 0.00564925, 0.00570358, 0.00575608", \
+            "0.00527497, 0.00538608, 0.00554822, 0.00565309, 0.00573119", \
+            "0.00530366, 0.00532801, 0.00543554, 0.00557238, 0.00569001", \
+            "0.00552568, 0.0054752, 0.00546516, 0.00554487, 0.00566282", \
+            "0.00611712, 0.00595466, 0.00574342, 0.00564989, 0.00567756" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "6.44087e-05, 0.00011747, 0.00014656, 0.000155712, 0.000159095", \
-            "-0.000105285, -5.58247e-06, 9.09077e-05, 0.000131975, 0.000149934", \
-            "-0.000173518, -0.000117298, -7.63898e-06, 7.692e-05, 0.000126102", \
-            "-9.58089e-05, -9.25506e-05, -3.89793e-05, 4.02779e-05, 0.000105375", \
-            "0.000288573, 0.000172527, 7.82993e-05, 6.9093e-05, 0.000104495" \
+            "6.43625e-05, 0.000117341, 0.000146316, 0.000155418, 0.00015878", \
+            "-0.000105167, -5.45432e-06, 9.08881e-05, 0.000131835, 0.000149729", \
+            "-0.00017354, -0.000117251, -7.54176e-06, 7.69112e-05, 0.000125973", \
+            "-9.59645e-05, -9.26503e-05, -3.89513e-05, 4.03139e-05, 0.000105301", \
+            "0.00028811, 0.000172141, 7.809e-05, 6.9042e-05, 0.000104445" \
           );
         }
       }
@@ -364,22 +364,22 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.00419854, 0.00435703, 0.00444425, 0.00447292, 0.00448357", \
-            "0.00395056, 0.00410086, 0.0043146, 0.00442373, 0.00447488", \
-            "0.00401094, 0.00401887, 0.00413485, 0.00429485, 0.0044121", \
-            "0.0042645, 0.00417365, 0.00413854, 0.00422791, 0.00436114", \
-            "0.00491193, 0.00467347, 0.00440654, 0.00429675, 0.004337" \
+            "0.0041986, 0.00435677, 0.00444479, 0.00447346, 0.00448465", \
+            "0.00395094, 0.00410156, 0.00431481, 0.00442341, 0.00447488", \
+            "0.00401093, 0.00401892, 0.00413528, 0.00429496, 0.0044121", \
+            "0.00426428, 0.00417356, 0.00413865, 0.00422824, 0.00436114", \
+            "0.00491141, 0.00467293, 0.0044061, 0.00429675, 0.004337" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "2.99772e-06, 9.1387e-05, 0.000138151, 0.000152516, 0.000157925", \
-            "-0.00020172, -7.47975e-05, 5.98544e-05, 0.000118855, 0.000144924", \
-            "-0.00015014, -0.000139242, -4.22528e-05, 5.54997e-05, 0.000116519", \
-            "0.00011583, 2.16539e-05, -1.62361e-05, 3.66507e-05, 0.00010026", \
-            "0.000799682, 0.000551115, 0.000269808, 0.000146776, 0.000129849" \
+            "3.14476e-06, 9.1402e-05, 0.000137962, 0.00015224, 0.000157614", \
+            "-0.000201619, -7.46086e-05, 5.98901e-05, 0.000118736, 0.000144719", \
+            "-0.000150255, -0.000139248, -4.21197e-05, 5.55309e-05, 0.000116406", \
+            "0.000115539, 2.14187e-05, -1.62493e-05, 3.67111e-05, 0.000100206", \
+            "0.000799035, 0.000550505, 0.000269409, 0.000146653, 0.000129795" \
           );
         }
       }
@@ -399,39 +399,39 @@ library (epochsync_slow_1p08V_125C) {
     }
   }
   cell (ep_jamb_dff) {
-    area : 120.96;
-    cell_leakage_power : 2718.66;
+    area : 130.637;
+    cell_leakage_power : 3019.68;
     leakage_power () {
       when : "!D&!CK&!Q";
-      value : 2717.28;
+      value : 3001.5;
     }
     leakage_power () {
       when : "!D&!CK&Q";
-      value : 2522.29;
+      value : 2897.16;
     }
     leakage_power () {
       when : "!D&CK&!Q";
-      value : 2605.39;
+      value : 2867.23;
     }
     leakage_power () {
       when : "!D&CK&Q";
-      value : 2580.66;
+      value : 2863.77;
     }
     leakage_power () {
       when : "D&!CK&!Q";
-      value : 3089.86;
+      value : 3443.47;
     }
     leakage_power () {
       when : "D&!CK&Q";
-      value : 2598.74;
+      value : 2904.24;
     }
     leakage_power () {
       when : "D&CK&!Q";
-      value : 3148.23;
+      value : 3410.07;
     }
     leakage_power () {
       when : "D&CK&Q";
-      value : 2486.85;
+      value : 2769.96;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -445,9 +445,9 @@ library (epochsync_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00848648;
-      rise_capacitance : 0.00849145;
-      fall_capacitance : 0.0084815;
+      capacitance : 0.0087055;
+      rise_capacitance : 0.00870669;
+      fall_capacitance : 0.00870431;
       max_transition : 1.263;
       timing () {
         related_pin : "CK";
@@ -456,18 +456,18 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.258, 0.192, 0.249", \
-            "0.388, 0.306, 0.353", \
-            "0.808, 0.696, 0.693" \
+            "0.211, 0.135, 0.146", \
+            "0.354, 0.267, 0.28", \
+            "0.83, 0.722, 0.714" \
           );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.27, 0.219, 0.228", \
-            "0.405, 0.353, 0.361", \
-            "0.638, 0.577, 0.586" \
+            "0.245, 0.199, 0.23", \
+            "0.376, 0.328, 0.352", \
+            "0.592, 0.534, 0.553" \
           );
         }
       }
@@ -478,29 +478,29 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.145, -0.163, -0.226", \
-            "-0.293, -0.281, -0.338", \
-            "-0.705, -0.658, -0.681" \
+            "-0.133, -0.11, -0.126", \
+            "-0.289, -0.249, -0.269", \
+            "-0.761, -0.699, -0.71" \
           );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.153, -0.182, -0.204", \
-            "-0.293, -0.32, -0.339", \
-            "-0.516, -0.542, -0.566" \
+            "-0.157, -0.171, -0.208", \
+            "-0.297, -0.302, -0.331", \
+            "-0.507, -0.506, -0.534" \
           );
         }
       }
       internal_power () {
         rise_power (passive_energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0547574, 0.0551926, 0.0606178, 0.0706386, 0.0902102");
+          values ("0.0506106, 0.0513839, 0.058886, 0.072447, 0.0998278");
         }
         fall_power (passive_energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0561364, 0.0558779, 0.0565782, 0.0589191, 0.0622909");
+          values ("0.0606318, 0.06046, 0.0617043, 0.0644985, 0.0683327");
         }
       }
     }
@@ -509,18 +509,18 @@ library (epochsync_slow_1p08V_125C) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0147505;
-      rise_capacitance : 0.0147584;
-      fall_capacitance : 0.0147426;
+      capacitance : 0.0147222;
+      rise_capacitance : 0.0147701;
+      fall_capacitance : 0.0146743;
       max_transition : 1.263;
       internal_power () {
         rise_power (passive_energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.00412189, 0.00371514, 0.00359562, 0.00395058, 0.00508215");
+          values ("0.00573511, 0.00536621, 0.00527421, 0.0056252, 0.00674749");
         }
         fall_power (passive_energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.024052, 0.0235078, 0.0234657, 0.023839, 0.0248944");
+          values ("0.0223983, 0.0219016, 0.0218412, 0.0222135, 0.023284");
         }
       }
     }
@@ -538,44 +538,44 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.293262, 0.339624, 0.439353, 0.627094, 1.12649", \
-            "0.322066, 0.368441, 0.468186, 0.655935, 1.15533", \
-            "0.424038, 0.470334, 0.569911, 0.757599, 1.2571", \
-            "0.554272, 0.601728, 0.70183, 0.889536, 1.38913", \
-            "0.754054, 0.812856, 0.92492, 1.11608, 1.6149" \
+            "0.298972, 0.342387, 0.438299, 0.624413, 1.12475", \
+            "0.326227, 0.369676, 0.465632, 0.651795, 1.15215", \
+            "0.427687, 0.470995, 0.566667, 0.752714, 1.2532", \
+            "0.558013, 0.602464, 0.698586, 0.8846, 1.38521", \
+            "0.754193, 0.809433, 0.916525, 1.10634, 1.60664" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0712871, 0.100969, 0.195231, 0.435815, 1.14099", \
-            "0.0714519, 0.101136, 0.195293, 0.435824, 1.141", \
-            "0.0714295, 0.101208, 0.195405, 0.435865, 1.14102", \
-            "0.0775373, 0.10508, 0.196854, 0.436243, 1.14114", \
-            "0.105111, 0.133383, 0.215387, 0.442724, 1.1414" \
+            "0.0620123, 0.0914484, 0.186492, 0.428991, 1.1341", \
+            "0.062193, 0.0916583, 0.186611, 0.429018, 1.1341", \
+            "0.0622698, 0.091615, 0.186538, 0.428973, 1.1341", \
+            "0.0673447, 0.0948288, 0.187627, 0.42918, 1.13417", \
+            "0.0908188, 0.119133, 0.203616, 0.435364, 1.13455" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.310023, 0.352548, 0.444136, 0.609209, 1.03512", \
-            "0.346266, 0.388775, 0.480384, 0.645455, 1.07135", \
-            "0.42591, 0.468469, 0.560092, 0.725183, 1.15107", \
-            "0.493466, 0.535839, 0.627202, 0.792371, 1.21836", \
-            "0.583971, 0.62653, 0.718398, 0.883253, 1.30805" \
+            "0.313741, 0.359836, 0.454971, 0.616259, 1.01439", \
+            "0.353524, 0.399635, 0.494795, 0.656073, 1.0542", \
+            "0.429305, 0.475447, 0.570619, 0.731868, 1.12997", \
+            "0.491783, 0.536846, 0.630594, 0.791516, 1.18967", \
+            "0.572305, 0.618253, 0.712719, 0.872233, 1.2669" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0643753, 0.0910972, 0.169915, 0.359476, 0.916781", \
-            "0.0644808, 0.0912021, 0.169958, 0.359484, 0.916783", \
-            "0.0646065, 0.0912622, 0.169978, 0.359496, 0.916787", \
-            "0.0642875, 0.0908104, 0.1698, 0.359597, 0.916891", \
-            "0.0643946, 0.0914542, 0.17039, 0.358311, 0.915806" \
+            "0.0708719, 0.0979198, 0.172538, 0.344957, 0.854125", \
+            "0.0709688, 0.0980268, 0.172601, 0.344984, 0.854128", \
+            "0.0709504, 0.0979446, 0.172553, 0.344976, 0.85413", \
+            "0.0691131, 0.0955832, 0.170913, 0.344544, 0.854189", \
+            "0.0705871, 0.0974952, 0.171181, 0.341001, 0.850817" \
           );
         }
       }
@@ -585,22 +585,22 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0111168, 0.0111565, 0.0113101, 0.0114923, 0.0116318", \
-            "0.0106413, 0.0106794, 0.0108362, 0.0110285, 0.0111692", \
-            "0.0104311, 0.0104607, 0.0105997, 0.0107755, 0.0109316", \
-            "0.0109215, 0.0109082, 0.0109988, 0.0111538, 0.0113211", \
-            "0.0125209, 0.0124106, 0.0124042, 0.0125074, 0.0126628" \
+            "0.0173816, 0.0174454, 0.0176214, 0.0177996, 0.0179314", \
+            "0.0168603, 0.0169223, 0.0170954, 0.0172853, 0.0174202", \
+            "0.0165096, 0.0165621, 0.0167152, 0.0168917, 0.0170475", \
+            "0.0168932, 0.0169054, 0.0170159, 0.0171772, 0.0173515", \
+            "0.0183981, 0.0183315, 0.01836, 0.0184789, 0.0186486" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0163501, 0.0164062, 0.0166166, 0.0167973, 0.0169107", \
-            "0.0158906, 0.0159588, 0.0161619, 0.0163381, 0.0164418", \
-            "0.0157611, 0.0158284, 0.0160421, 0.0162087, 0.0163181", \
-            "0.0162112, 0.0162801, 0.0164867, 0.016659, 0.0167706", \
-            "0.0176455, 0.0177066, 0.0178995, 0.0180727, 0.0181929" \
+            "0.0165428, 0.0165675, 0.016748, 0.0169338, 0.0170701", \
+            "0.0162705, 0.0162998, 0.0164726, 0.0166554, 0.016787", \
+            "0.0163604, 0.0163927, 0.0165777, 0.0167468, 0.0168766", \
+            "0.016912, 0.0169476, 0.0171266, 0.0172968, 0.0174236", \
+            "0.0184569, 0.0184847, 0.0186504, 0.0188178, 0.0189451" \
           );
         }
       }

@@ -76,10 +76,10 @@ library (epochsync_typ_1p20V_25C) {
   }
   cell (ep_inv_x1) {
     area : 9.6768;
-    cell_leakage_power : 45.7569;
+    cell_leakage_power : 45.7576;
     leakage_power () {
       when : "!A";
-      value : 37.4813;
+      value : 37.4826;
     }
     leakage_power () {
       when : "A";
@@ -97,9 +97,9 @@ library (epochsync_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00372015;
-      rise_capacitance : 0.00372127;
-      fall_capacitance : 0.00371902;
+      capacitance : 0.00372035;
+      rise_capacitance : 0.0037213;
+      fall_capacitance : 0.00371941;
       max_transition : 1.263;
     }
     pin (Y) {
@@ -116,44 +116,44 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.020754, 0.0352884, 0.0838115, 0.197983, 0.51512", \
-            "0.0426077, 0.0665574, 0.117106, 0.231562, 0.548933", \
-            "0.0685248, 0.116374, 0.20808, 0.332955, 0.650356", \
-            "0.0858083, 0.15261, 0.286433, 0.462787, 0.786485", \
-            "0.104339, 0.19615, 0.387159, 0.649065, 1.05887" \
+            "0.0208246, 0.0354308, 0.0841509, 0.198783, 0.517201", \
+            "0.0426943, 0.0666924, 0.117417, 0.232339, 0.550988", \
+            "0.0686467, 0.116549, 0.208404, 0.333651, 0.652333", \
+            "0.0859631, 0.152818, 0.286818, 0.463489, 0.788357", \
+            "0.104534, 0.196404, 0.387617, 0.649911, 1.06053" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0127452, 0.0326521, 0.102174, 0.267616, 0.727985", \
-            "0.0305074, 0.045005, 0.10304, 0.267635, 0.727992", \
-            "0.0640229, 0.0940763, 0.150332, 0.278465, 0.727992", \
-            "0.0962661, 0.140209, 0.222937, 0.338848, 0.733247", \
-            "0.148553, 0.2112, 0.334533, 0.494628, 0.819414" \
+            "0.0128082, 0.0328055, 0.102632, 0.268807, 0.731215", \
+            "0.0305682, 0.0451219, 0.103482, 0.26882, 0.731222", \
+            "0.0641176, 0.094211, 0.150642, 0.279556, 0.731222", \
+            "0.0963848, 0.140381, 0.223301, 0.339763, 0.736366", \
+            "0.148727, 0.211425, 0.334955, 0.495498, 0.822154" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.019066, 0.0306665, 0.0692228, 0.160062, 0.412482", \
-            "0.0414967, 0.0625858, 0.104368, 0.195403, 0.447962", \
-            "0.0714058, 0.114882, 0.196289, 0.301968, 0.554347", \
-            "0.094173, 0.15619, 0.27686, 0.432514, 0.697188", \
-            "0.123512, 0.210416, 0.386135, 0.620437, 0.980514" \
+            "0.0191817, 0.0308768, 0.0697137, 0.161204, 0.415433", \
+            "0.0416469, 0.0628016, 0.104815, 0.196507, 0.450874", \
+            "0.0716144, 0.115179, 0.196804, 0.30295, 0.557146", \
+            "0.0944329, 0.156539, 0.277484, 0.433615, 0.699833", \
+            "0.123851, 0.210856, 0.386894, 0.621801, 0.983074" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.00967185, 0.0242617, 0.0758875, 0.19876, 0.540677", \
-            "0.0261309, 0.03749, 0.0776019, 0.198789, 0.540687", \
-            "0.0585801, 0.0830082, 0.126808, 0.213808, 0.540688", \
-            "0.0906903, 0.127748, 0.193814, 0.279101, 0.551812", \
-            "0.143241, 0.19819, 0.299829, 0.425846, 0.650515" \
+            "0.00976566, 0.0244945, 0.07653, 0.200384, 0.545027", \
+            "0.0262326, 0.0376587, 0.0781872, 0.200406, 0.545038", \
+            "0.0587424, 0.0832335, 0.127272, 0.215227, 0.545038", \
+            "0.0908882, 0.128026, 0.194359, 0.28024, 0.555901", \
+            "0.143486, 0.198527, 0.300478, 0.427123, 0.654004" \
           );
         }
       }
@@ -163,22 +163,22 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.00453543, 0.00476546, 0.00493895, 0.0050042, 0.00503089", \
-            "0.00449161, 0.00453129, 0.00471659, 0.00488107, 0.00498288", \
-            "0.00515783, 0.00494882, 0.00478413, 0.00479717, 0.00490006", \
-            "0.00630404, 0.00585906, 0.00533779, 0.00504027, 0.00495284", \
-            "0.00883534, 0.00804377, 0.0069251, 0.00604126, 0.00540999" \
+            "0.00453583, 0.00476617, 0.00494075, 0.00500552, 0.00503209", \
+            "0.00449196, 0.00453208, 0.00471779, 0.00488191, 0.00498168", \
+            "0.00515789, 0.00494839, 0.00478425, 0.00479801, 0.00490126", \
+            "0.00630341, 0.00585776, 0.00533635, 0.00503991, 0.00495404", \
+            "0.00883264, 0.00804053, 0.00692138, 0.00603826, 0.00540879" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "-0.000732327, -0.000499407, -0.000347769, -0.000297812, -0.0002777", \
-            "-0.000842078, -0.000760176, -0.000547343, -0.000398783, -0.000319273", \
-            "-0.000212963, -0.000409735, -0.000528584, -0.000475662, -0.000375166", \
-            "0.000915632, 0.00046698, -2.96857e-05, -0.000271586, -0.000321858", \
-            "0.0034328, 0.00261953, 0.00148781, 0.000646867, 9.57318e-05" \
+            "-0.000732498, -0.000499397, -0.00034805, -0.000298279, -0.000278256", \
+            "-0.00084228, -0.000760054, -0.000546958, -0.000398669, -0.000319419", \
+            "-0.00021391, -0.000410521, -0.000528791, -0.000475452, -0.000375064", \
+            "0.000913398, 0.000465027, -3.10143e-05, -0.000272086, -0.000321904", \
+            "0.00342782, 0.00261503, 0.00148423, 0.000644436, 9.46343e-05" \
           );
         }
       }
@@ -186,22 +186,22 @@ library (epochsync_typ_1p20V_25C) {
   }
   cell (ep_nand2_x1) {
     area : 12.096;
-    cell_leakage_power : 41.3048;
+    cell_leakage_power : 41.3047;
     leakage_power () {
       when : "!A&!B";
-      value : 27.1348;
+      value : 27.1349;
     }
     leakage_power () {
       when : "!A&B";
-      value : 29.8523;
+      value : 29.852;
     }
     leakage_power () {
       when : "A&!B";
-      value : 32.2992;
+      value : 32.2988;
     }
     leakage_power () {
       when : "A&B";
-      value : 75.9329;
+      value : 75.933;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -215,18 +215,18 @@ library (epochsync_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00338066;
-      rise_capacitance : 0.00341419;
-      fall_capacitance : 0.00334713;
+      capacitance : 0.00338085;
+      rise_capacitance : 0.00341414;
+      fall_capacitance : 0.00334755;
       max_transition : 1.263;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00341748;
-      rise_capacitance : 0.0034195;
-      fall_capacitance : 0.00341546;
+      capacitance : 0.00341768;
+      rise_capacitance : 0.00341954;
+      fall_capacitance : 0.00341582;
       max_transition : 1.263;
     }
     pin (Y) {
@@ -243,44 +243,44 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0363483, 0.0587537, 0.133723, 0.310213, 0.800288", \
-            "0.0679915, 0.0919611, 0.167222, 0.344098, 0.834411", \
-            "0.122079, 0.169513, 0.269553, 0.446453, 0.93687", \
-            "0.165498, 0.232949, 0.379661, 0.584352, 1.07438", \
-            "0.225747, 0.319174, 0.530976, 0.831058, 1.35023" \
+            "0.0364869, 0.058987, 0.134251, 0.311429, 0.803415", \
+            "0.0681195, 0.0921596, 0.167722, 0.345287, 0.837513", \
+            "0.122244, 0.169752, 0.269984, 0.447562, 0.939894", \
+            "0.165691, 0.233227, 0.380172, 0.585359, 1.0773", \
+            "0.225982, 0.319508, 0.531587, 0.832168, 1.35295" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0286815, 0.0596311, 0.166907, 0.42172, 1.13031", \
-            "0.0397025, 0.0636227, 0.16694, 0.42173, 1.13032", \
-            "0.083211, 0.115547, 0.192418, 0.422217, 1.13032", \
-            "0.122878, 0.171272, 0.267164, 0.45491, 1.13032", \
-            "0.182231, 0.253604, 0.397578, 0.590557, 1.15996" \
+            "0.0288148, 0.0598881, 0.167615, 0.423514, 1.13513", \
+            "0.0397948, 0.0638387, 0.167641, 0.423526, 1.13514", \
+            "0.0833344, 0.115738, 0.192989, 0.423983, 1.13514", \
+            "0.123035, 0.171514, 0.267668, 0.456492, 1.13514", \
+            "0.182434, 0.253894, 0.398159, 0.591837, 1.16445" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0328051, 0.0519325, 0.117048, 0.271354, 0.700486", \
-            "0.0579997, 0.0807097, 0.146381, 0.300987, 0.730266", \
-            "0.0939725, 0.136521, 0.227587, 0.386202, 0.815974", \
-            "0.115784, 0.179589, 0.308458, 0.498638, 0.930358", \
-            "0.136917, 0.230013, 0.419625, 0.680923, 1.15824" \
+            "0.0329738, 0.0521948, 0.117609, 0.272618, 0.703704", \
+            "0.0581681, 0.0809506, 0.146922, 0.302231, 0.733466", \
+            "0.0941706, 0.136809, 0.228123, 0.38739, 0.819117", \
+            "0.116008, 0.179923, 0.309069, 0.499802, 0.93343", \
+            "0.137178, 0.230401, 0.420353, 0.682261, 1.16117" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0192336, 0.0440776, 0.130429, 0.335865, 0.907508", \
-            "0.027263, 0.047991, 0.130478, 0.335883, 0.907513", \
-            "0.0582412, 0.0840818, 0.153988, 0.338802, 0.907514", \
-            "0.0953153, 0.128468, 0.207746, 0.370323, 0.90787", \
-            "0.157108, 0.203379, 0.305329, 0.477078, 0.947465" \
+            "0.0193614, 0.0443227, 0.131118, 0.337614, 0.912207", \
+            "0.0273563, 0.0481925, 0.131153, 0.337633, 0.912214", \
+            "0.0583631, 0.0842906, 0.154572, 0.340502, 0.912214", \
+            "0.0954644, 0.128716, 0.208329, 0.371852, 0.912534", \
+            "0.157326, 0.203693, 0.305994, 0.47852, 0.951808" \
           );
         }
       }
@@ -292,44 +292,44 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0304376, 0.053045, 0.128029, 0.304416, 0.794396", \
-            "0.059294, 0.0858322, 0.161121, 0.338138, 0.82852", \
-            "0.102867, 0.156664, 0.262634, 0.440033, 0.930722", \
-            "0.137758, 0.213532, 0.368883, 0.577644, 1.06798", \
-            "0.186277, 0.290678, 0.514258, 0.821528, 1.34351" \
+            "0.0305489, 0.0532484, 0.128523, 0.305596, 0.797486", \
+            "0.0594067, 0.0860039, 0.161591, 0.339296, 0.831586", \
+            "0.103011, 0.156885, 0.263052, 0.441115, 0.933714", \
+            "0.137926, 0.213789, 0.369376, 0.578622, 1.07087", \
+            "0.186483, 0.290985, 0.514846, 0.822621, 1.34619" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0230478, 0.0537779, 0.160751, 0.415293, 1.12359", \
-            "0.038145, 0.0593352, 0.160784, 0.415302, 1.12359", \
-            "0.0793592, 0.113128, 0.188572, 0.415951, 1.12359", \
-            "0.11737, 0.167507, 0.264923, 0.450039, 1.12359", \
-            "0.177244, 0.248774, 0.394486, 0.587992, 1.15407" \
+            "0.0231479, 0.0539986, 0.161428, 0.417057, 1.12838", \
+            "0.038209, 0.0595139, 0.161455, 0.417068, 1.12838", \
+            "0.0794571, 0.113299, 0.189115, 0.417689, 1.12838", \
+            "0.117497, 0.167714, 0.265407, 0.451584, 1.12838", \
+            "0.177409, 0.249033, 0.395043, 0.589237, 1.15853" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0278998, 0.0472944, 0.11258, 0.26694, 0.696095", \
-            "0.0519296, 0.0774166, 0.143137, 0.297783, 0.727097", \
-            "0.0834468, 0.133019, 0.233277, 0.390977, 0.820135", \
-            "0.103909, 0.173838, 0.31806, 0.516818, 0.945216", \
-            "0.123929, 0.221549, 0.428004, 0.715537, 1.19708" \
+            "0.0280087, 0.0474989, 0.113083, 0.268146, 0.699255", \
+            "0.0520496, 0.0775993, 0.14361, 0.298959, 0.730227", \
+            "0.0836039, 0.13326, 0.23373, 0.392063, 0.823179", \
+            "0.104101, 0.174125, 0.318602, 0.517822, 0.948142", \
+            "0.124173, 0.221899, 0.42866, 0.716746, 1.19977" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0192362, 0.0440789, 0.130427, 0.335865, 0.907508", \
-            "0.0340773, 0.0515009, 0.13047, 0.335886, 0.907515", \
-            "0.0717761, 0.101038, 0.164958, 0.339468, 0.907514", \
-            "0.10926, 0.151565, 0.237089, 0.383277, 0.907563", \
-            "0.169928, 0.231276, 0.354432, 0.527496, 0.959222" \
+            "0.0193613, 0.0443204, 0.131118, 0.337614, 0.912206", \
+            "0.034166, 0.0516851, 0.131158, 0.337629, 0.912214", \
+            "0.0718923, 0.101237, 0.165474, 0.341144, 0.912214", \
+            "0.10941, 0.151796, 0.237609, 0.384747, 0.912247", \
+            "0.170121, 0.231563, 0.355018, 0.528766, 0.963452" \
           );
         }
       }
@@ -339,22 +339,22 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.00673266, 0.00685988, 0.00697262, 0.00704102, 0.00709743", \
-            "0.00652011, 0.00661229, 0.00680785, 0.00695569, 0.00705902", \
-            "0.00688034, 0.00680665, 0.00678323, 0.00687515, 0.0070038", \
-            "0.00762395, 0.0074078, 0.0071252, 0.00700088, 0.00702538", \
-            "0.00934619, 0.00892818, 0.00822531, 0.00765219, 0.00729772" \
+            "0.00673387, 0.0068612, 0.00697502, 0.0070433, 0.00709863", \
+            "0.00652054, 0.00661331, 0.00680917, 0.00695677, 0.00706022", \
+            "0.00687987, 0.00680632, 0.00678359, 0.00687611, 0.007005", \
+            "0.00762267, 0.00740649, 0.00712448, 0.00700088, 0.00702538", \
+            "0.0093434, 0.0089253, 0.00822243, 0.00765027, 0.00729652" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "-0.000123685, -2.49604e-05, 3.39969e-05, 5.3416e-05, 6.12711e-05", \
-            "-0.000336164, -0.000220966, -7.04333e-05, 6.15275e-06, 4.2635e-05", \
-            "-0.000277915, -0.000265805, -0.000180691, -7.46956e-05, 3.47892e-06", \
-            "0.000179261, 3.44273e-05, -6.26319e-05, -5.1686e-05, 6.10902e-07", \
-            "0.00164102, 0.00116336, 0.000609866, 0.000298224, 0.000146309" \
+            "-0.000123432, -2.49541e-05, 3.36699e-05, 5.29433e-05, 6.07339e-05", \
+            "-0.000336114, -0.000220697, -7.03447e-05, 5.97233e-06, 4.22858e-05", \
+            "-0.000278282, -0.00026602, -0.000180628, -7.46638e-05, 3.2965e-06", \
+            "0.000178139, 3.35318e-05, -6.30786e-05, -5.18147e-05, 4.5688e-07", \
+            "0.00163825, 0.00116089, 0.000608177, 0.000297269, 0.000145843" \
           );
         }
       }
@@ -364,22 +364,22 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.00510167, 0.00534921, 0.00552085, 0.00558192, 0.00560698", \
-            "0.00490146, 0.00501186, 0.00527856, 0.00546623, 0.00556858", \
-            "0.00531614, 0.00520253, 0.0051697, 0.00529905, 0.00546416", \
-            "0.0061167, 0.00582182, 0.00549187, 0.0053727, 0.00543773", \
-            "0.00795559, 0.00737683, 0.00657974, 0.00598428, 0.00565127" \
+            "0.00510211, 0.00534927, 0.00552145, 0.00558216, 0.00560698", \
+            "0.00490167, 0.00501289, 0.00527928, 0.00546599, 0.00556738", \
+            "0.00531562, 0.00520212, 0.00517006, 0.00529953, 0.00546296", \
+            "0.00611541, 0.00582054, 0.00549091, 0.0053727, 0.00543773", \
+            "0.00795272, 0.00737395, 0.0065771, 0.0059826, 0.00565127" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "-0.000222366, -7.21271e-05, 1.8008e-05, 4.72551e-05, 5.90019e-05", \
-            "-0.000415589, -0.000301693, -0.000116482, -1.51205e-05, 3.41976e-05", \
-            "-4.48116e-05, -0.000151108, -0.000165148, -8.19117e-05, -2.78543e-06", \
-            "0.000745294, 0.000435184, 0.000121931, 1.64998e-05, 2.13306e-05", \
-            "0.00258871, 0.00197114, 0.00113885, 0.000578526, 0.000262839" \
+            "-0.00022205, -7.19737e-05, 1.77399e-05, 4.67898e-05, 5.84487e-05", \
+            "-0.000415613, -0.000301403, -0.000116299, -1.52547e-05, 3.38509e-05", \
+            "-4.54395e-05, -0.000151576, -0.000165138, -8.1834e-05, -2.94194e-06", \
+            "0.000743865, 0.000433891, 0.000121177, 1.62852e-05, 2.11798e-05", \
+            "0.00258556, 0.00196817, 0.00113651, 0.000577116, 0.000262209" \
           );
         }
       }
@@ -399,39 +399,39 @@ library (epochsync_typ_1p20V_25C) {
     }
   }
   cell (ep_jamb_dff) {
-    area : 120.96;
-    cell_leakage_power : 566.309;
+    area : 130.637;
+    cell_leakage_power : 640.472;
     leakage_power () {
       when : "!D&!CK&!Q";
-      value : 662.705;
+      value : 739.624;
     }
     leakage_power () {
       when : "!D&!CK&Q";
-      value : 649.95;
+      value : 726.724;
     }
     leakage_power () {
       when : "!D&CK&!Q";
-      value : 535.004;
+      value : 611.434;
     }
     leakage_power () {
       when : "!D&CK&Q";
-      value : 542.752;
+      value : 609.286;
     }
     leakage_power () {
       when : "D&!CK&!Q";
-      value : 628.397;
+      value : 715.064;
     }
     leakage_power () {
       when : "D&!CK&Q";
-      value : 559.084;
+      value : 626.102;
     }
     leakage_power () {
       when : "D&CK&!Q";
-      value : 521.197;
+      value : 597.625;
     }
     leakage_power () {
       when : "D&CK&Q";
-      value : 431.383;
+      value : 497.917;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -445,9 +445,9 @@ library (epochsync_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00876458;
-      rise_capacitance : 0.00876517;
-      fall_capacitance : 0.008764;
+      capacitance : 0.00898329;
+      rise_capacitance : 0.00898117;
+      fall_capacitance : 0.00898542;
       max_transition : 1.263;
       timing () {
         related_pin : "CK";
@@ -456,18 +456,18 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.155, 0.115, 0.17", \
-            "0.279, 0.218, 0.261", \
-            "0.634, 0.55, 0.569" \
+            "0.126, 0.073, 0.099", \
+            "0.266, 0.199, 0.225", \
+            "0.675, 0.594, 0.619" \
           );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.163, 0.129, 0.145", \
-            "0.277, 0.243, 0.259", \
-            "0.433, 0.39, 0.406" \
+            "0.145, 0.118, 0.153", \
+            "0.255, 0.224, 0.255", \
+            "0.399, 0.36, 0.386" \
           );
         }
       }
@@ -478,29 +478,29 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.092, -0.099, -0.151", \
-            "-0.217, -0.204, -0.249", \
-            "-0.564, -0.528, -0.555" \
+            "-0.08, -0.059, -0.082", \
+            "-0.221, -0.19, -0.216", \
+            "-0.626, -0.584, -0.612" \
           );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.093, -0.11, -0.126", \
-            "-0.205, -0.224, -0.241", \
-            "-0.351, -0.37, -0.388" \
+            "-0.095, -0.103, -0.137", \
+            "-0.201, -0.21, -0.239", \
+            "-0.34, -0.344, -0.371" \
           );
         }
       }
       internal_power () {
         rise_power (passive_energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0644399, 0.0662136, 0.079318, 0.097692, 0.133519");
+          values ("0.0589569, 0.0616736, 0.0793606, 0.104403, 0.153189");
         }
         fall_power (passive_energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0677237, 0.067438, 0.0704968, 0.0738218, 0.0799399");
+          values ("0.0724552, 0.0723258, 0.0762917, 0.0800204, 0.0869764");
         }
       }
     }
@@ -509,18 +509,18 @@ library (epochsync_typ_1p20V_25C) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0148125;
-      rise_capacitance : 0.0148682;
-      fall_capacitance : 0.0147569;
+      capacitance : 0.0148803;
+      rise_capacitance : 0.0148908;
+      fall_capacitance : 0.0148698;
       max_transition : 1.263;
       internal_power () {
         rise_power (passive_energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.00493429, 0.00441816, 0.00477549, 0.00604716, 0.00934885");
+          values ("0.00694834, 0.00648262, 0.00683484, 0.00808735, 0.011346");
         }
         fall_power (passive_energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0296614, 0.0290633, 0.0296468, 0.0309862, 0.0342641");
+          values ("0.0271854, 0.0266063, 0.0271402, 0.0284788, 0.0317679");
         }
       }
     }
@@ -538,44 +538,44 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.17422, 0.202709, 0.265395, 0.384838, 0.703395", \
-            "0.204444, 0.232952, 0.295633, 0.415058, 0.733625", \
-            "0.298092, 0.326879, 0.389607, 0.508984, 0.827662", \
-            "0.393866, 0.42812, 0.496403, 0.617157, 0.935462", \
-            "0.521161, 0.563456, 0.644703, 0.770526, 1.08945" \
+            "0.179761, 0.206822, 0.267494, 0.386117, 0.705353", \
+            "0.208899, 0.23599, 0.296658, 0.415283, 0.734545", \
+            "0.303288, 0.330576, 0.391162, 0.509677, 0.829068", \
+            "0.398859, 0.431243, 0.49689, 0.617, 0.9362", \
+            "0.523888, 0.564358, 0.641784, 0.765905, 1.08653" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0423548, 0.0620332, 0.123687, 0.280049, 0.736617", \
-            "0.042655, 0.0622608, 0.123809, 0.280075, 0.73662", \
-            "0.0449909, 0.0638452, 0.124486, 0.280261, 0.736698", \
-            "0.0586573, 0.0778044, 0.133192, 0.283025, 0.73676", \
-            "0.0793015, 0.102122, 0.154599, 0.292953, 0.739216" \
+            "0.0378174, 0.0570343, 0.118857, 0.275995, 0.731841", \
+            "0.0380908, 0.0572825, 0.118978, 0.276006, 0.731845", \
+            "0.0401177, 0.0585042, 0.11936, 0.27605, 0.731872", \
+            "0.051717, 0.0703229, 0.126914, 0.278679, 0.731965", \
+            "0.0697736, 0.0919638, 0.144757, 0.286679, 0.734816" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.195178, 0.221787, 0.278698, 0.379258, 0.634609", \
-            "0.227807, 0.254418, 0.311345, 0.411904, 0.66724", \
-            "0.2837, 0.310207, 0.36709, 0.467675, 0.723033", \
-            "0.328035, 0.35464, 0.411474, 0.511514, 0.766478", \
-            "0.383641, 0.410286, 0.467463, 0.568379, 0.822992" \
+            "0.197818, 0.226468, 0.285743, 0.384952, 0.625849", \
+            "0.232114, 0.260771, 0.320084, 0.419287, 0.660177", \
+            "0.284171, 0.31225, 0.371131, 0.470213, 0.711089", \
+            "0.325032, 0.35331, 0.411711, 0.509377, 0.748857", \
+            "0.371738, 0.400351, 0.459609, 0.558374, 0.797353" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0396602, 0.0566251, 0.104995, 0.218938, 0.55346", \
-            "0.0398411, 0.0568232, 0.105076, 0.218964, 0.553466", \
-            "0.0395387, 0.0565312, 0.105052, 0.218986, 0.55349", \
-            "0.0398423, 0.0567969, 0.104814, 0.217984, 0.553139", \
-            "0.0399893, 0.0571618, 0.105767, 0.219072, 0.551745" \
+            "0.0434133, 0.0607383, 0.107189, 0.212145, 0.519994", \
+            "0.0436269, 0.0609298, 0.107305, 0.21219, 0.52", \
+            "0.0420676, 0.0596171, 0.10672, 0.212016, 0.52", \
+            "0.0429328, 0.0599662, 0.105669, 0.209374, 0.518675", \
+            "0.0434906, 0.0609138, 0.107226, 0.210994, 0.515933" \
           );
         }
       }
@@ -585,22 +585,22 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0135711, 0.0135837, 0.0137495, 0.0139669, 0.0141338", \
-            "0.012901, 0.0129129, 0.0130742, 0.013301, 0.0134725", \
-            "0.0133713, 0.0133229, 0.0134115, 0.0135999, 0.0137999", \
-            "0.0152327, 0.0150582, 0.0150198, 0.0151367, 0.0153236", \
-            "0.0197473, 0.0193606, 0.0191247, 0.0191159, 0.0192423" \
+            "0.0214264, 0.0214704, 0.0216629, 0.0218737, 0.0220273", \
+            "0.0206465, 0.0206869, 0.0208692, 0.0210924, 0.0212556", \
+            "0.0208582, 0.0208425, 0.0209535, 0.0211476, 0.0213514", \
+            "0.0225625, 0.0224443, 0.0224473, 0.022582, 0.0227839", \
+            "0.026943, 0.0266513, 0.0264795, 0.0265006, 0.0266497" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0201073, 0.0201368, 0.0203754, 0.0205889, 0.0207198", \
-            "0.0194967, 0.0195396, 0.0197696, 0.0199779, 0.0200959", \
-            "0.0199612, 0.0200105, 0.0202536, 0.0204528, 0.0205815", \
-            "0.0215821, 0.0216285, 0.0218595, 0.0220665, 0.0222012", \
-            "0.0256866, 0.0257109, 0.0259098, 0.0261126, 0.0262572" \
+            "0.0203839, 0.020361, 0.0205519, 0.0207666, 0.0209226", \
+            "0.0200925, 0.0200752, 0.0202588, 0.020468, 0.0206158", \
+            "0.0207704, 0.0207703, 0.0209713, 0.0211671, 0.0213141", \
+            "0.0225167, 0.022509, 0.0226966, 0.0228941, 0.0230391", \
+            "0.0267337, 0.0267073, 0.0268666, 0.0270561, 0.0272011" \
           );
         }
       }

@@ -697,9 +697,9 @@ test real-3 {the real ep_jamb_dff has both latches measured and reported} -body 
     set report [file join $run_root spacing-jamb.tsv]
     list [check real-jamb [dict create CELLS ep_jamb_dff MAG_DIR $real SPACING_REPORT $report]] [read_text $report]
 } -match glob -result [list {0
-PASS ep_jamb_dff HR.1, HR.2, HR.3, HR.4: ptap ring closed around 29 device tiles, ntap ring closed around 17 device tiles, both outer strips contacted at 50 sites, latch A/B 1.010 um apart, latch SA/SB 2.750 um apart, 4 storage nodes labelled on Metal1
+PASS ep_jamb_dff HR.1, HR.2, HR.3, HR.4: ptap ring closed around 31 device tiles, ntap ring closed around 18 device tiles, both outer strips contacted at 54 sites, latch A/B 2.540 um apart, latch SA/SB 1.345 um apart, 4 storage nodes labelled on Metal1
 hardening: 1 cell checked, 0 failed
-hardening: spacing report */spacing-jamb.tsv written, 2 node pairs} "cell\tpair\tspacing_um\tlimit_um\tverdict\nep_jamb_dff\tA/B\t1.010\t1.000\tpass\nep_jamb_dff\tSA/SB\t2.750\t1.000\tpass\n"]
+hardening: spacing report */spacing-jamb.tsv written, 2 node pairs} "cell\tpair\tspacing_um\tlimit_um\tverdict\nep_jamb_dff\tA/B\t2.540\t1.000\tpass\nep_jamb_dff\tSA/SB\t1.345\t1.000\tpass\n"]
 
 test report-3 {a report that cannot be written} -body {
     check report-nodir [dict create CELLS hr3_gap_1p00 MAG_DIR $cases CELL_TABLE $case_table \

@@ -86,6 +86,18 @@ test wiring-1 {wiring at a node counts the coupling to the other node once more}
     list [format %.2f [expr {[dict get $a effective] * 1e15}]] [format %.2f [expr {[dict get $a coupling] * 1e15}]]
 } -result {5.00 1.50}
 
+test wiring-3 {the pieces of a net split by resistors count as the net} -body {
+    set text ".subckt cell A B\nR1 a a__label0xt1 10\nC1 a__label0xt1 b__label1xn0 1.2f\nC2 a__label0xn2 VDD 2e-15\nC3 b__label1xt0 VSS 0.5f\nC4 a__a_12_n30t4 b 0.3f\nC5 a__label0xt1 a__label0xn2 0.7f\n.ends"
+    set wiring [meta::wiring $text cell]
+    set a [meta::node_wiring $wiring a b]
+    list [format %.2f [expr {[dict get $a effective] * 1e15}]] [format %.2f [expr {[dict get $a coupling] * 1e15}]]
+} -result {5.00 1.50}
+
+test wiring-4 {a storage node that no capacitor touches fails} -body {
+    set wiring [meta::wiring ".subckt cell A B\nC1 a_1 VSS 1f\nC2 b VSS 1f\n.ends" cell]
+    list [catch {meta::node_wiring $wiring a b} message] $message
+} -result {1 {no capacitor of the netlist touches a}}
+
 test wiring-2 {a capacitance that cannot be read fails} -body {
     list [catch {meta::wiring ".subckt cell A\nC1 a b 1.2x\n.ends" cell} message] $message
 } -result {1 {capacitance '1.2x' cannot be read}}

@@ -297,7 +297,7 @@ test jamb-rewrite-6 {every candidate of the bench applies to the schematic} -bod
     dict map {candidate change} $jamb::candidates {
         llength [lsearch -all -regexp [jamb::rewrite $schematic $change] {^X}]
     }
-} -result {cdl 44 pair_p080 44 pair_p160 44 stacks_2 40 slave_p045 44 slave_p_ckn 44}
+} -result {cdl 46 pair_p120 46 pair_p180 46 pair_n160 44 stacks_2 42 slave_n030 46 slave_p060 46 slave_p_ckn 46}
 
 # JAMB PERIOD SEARCH
 test jamb-period-1 {no period of the list works} -body {

@@ -15,7 +15,7 @@ module ep_jamb_dff (D, CK, Q);
   // CK to Q at a clock slew of 0.0966 ns and a load of 0.006 pF
   // Setup and hold at a data slew of 0.3294 ns and a clock slew of 0.3294 ns
   specify
-    (posedge CK => (Q +: D)) = (0.233, 0.254);
-    $setuphold(posedge CK, D, 0.243, -0.204, notifier);
+    (posedge CK => (Q +: D)) = (0.236, 0.261);
+    $setuphold(posedge CK, D, 0.224, -0.190, notifier);
   endspecify
 endmodule

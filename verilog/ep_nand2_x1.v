@@ -10,6 +10,6 @@ module ep_nand2_x1 (A, B, Y);
   // Delays at an input slew of 0.0966 ns and a load of 0.006 pF
   specify
     (A => Y) = (0.092, 0.081);
-    (B => Y) = (0.086, 0.077);
+    (B => Y) = (0.086, 0.078);
   endspecify
 endmodule

@@ -39,10 +39,12 @@ namespace eval jamb {
     variable chosen cdl
     variable candidates {
         cdl         {}
-        pair_p080   {widths {MP16 0.80 MP17 0.80}}
-        pair_p160   {widths {MP16 1.60 MP17 1.60}}
+        pair_p120   {widths {MP16 1.20 MP17 1.20}}
+        pair_p180   {widths {MP16 1.80 MP17 1.80}}
+        pair_n160   {remove {MN16C MN17C}}
         stacks_2    {remove {MN8 MN9 MN14 MN15}}
-        slave_p045  {widths {MP18 0.45 MP19 0.45 MP20 0.45 MP21 0.45}}
+        slave_n030  {widths {MN18 0.30 MN19 0.30 MN20 0.30 MN21 0.30}}
+        slave_p060  {widths {MP19 0.60 MP21 0.60}}
         slave_p_ckn {gates {MP18 CKN MP20 CKN}}
     }
 }

@@ -26,13 +26,13 @@ Sign-off is `signoff run`, whole. Only a run whose last line is SIGNOFF PASS is 
 | ep_inv_x1 | Y = !A | 4 | 9.68 |
 | ep_nand2_x1 | Y = !(A & B) | 5 | 12.10 |
 | ep_tap | well ties and row end | 1 | 2.42 |
-| ep_jamb_dff | rising-edge D flip-flop, jamb-latch master | 50 | 120.96 |
+| ep_jamb_dff | rising-edge D flip-flop, jamb-latch master | 54 | 130.64 |
 
 Liberty is in lib/ at the two corners of the specification, typ_1p20V_25C (tt, 1.20 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C). The Verilog models in verilog/ carry specify delays from the typical Liberty at an input slew of 96.6 ps and a load of 6 fF, and need `iverilog -gspecify` to apply them.
 
 ep_jamb_dff is the baseline flip-flop and synchroniser. Its Liberty has an ff group on the rising CK with setup and hold tables, and its Verilog model checks them with $setuphold. doc/ep_jamb_dff.md describes the circuit, the sizing and the layout, and bench/sizing/jamb.tcl sizes it on the schematic.
 
-Its metastability time constant is measured by bench/meta.tcl, which signoff runs as the bench meta_jamb on the extracted cell: tau is 50.7 ps at typ and 96.2 ps at slow, against a row of 65 ps (doc/meta.md). tools/mtbf.tcl turns tau, t_a and the clocking into a failure probability and an MTBF, for example `tclsh tools/mtbf.tcl -ta 60.4e-12 -fclock 100e6 -tau 50.71e-12 -flops 2 -overhead 0.35e-9`.
+Its metastability time constant is measured by bench/meta.tcl, which signoff runs as the bench meta_jamb on the extracted cell: tau is 34.1 ps at typ and 63.6 ps at slow, within the row of 65 ps (doc/meta.md). tools/mtbf.tcl turns tau, t_a and the clocking into a failure probability and an MTBF, for example `tclsh tools/mtbf.tcl -ta 57.3e-12 -fclock 100e6 -tau 34.11e-12 -flops 2 -overhead 0.35e-9`.
 
 cdc_handshake, a four-phase handshake between two clock domains, is synthesised by Yosys, placed and routed by OpenROAD on these four cells, and written to GDS by Magic. signoff's routed check runs the kit's DRC and LVS on it. It has no clock tree yet, because the library has no buffer. ep_rsync_dff and the remaining logic, tie and fill cells follow in later steps.
 

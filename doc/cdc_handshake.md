@@ -64,6 +64,8 @@ These figures are from `make block` and `make block-sim` in `.ci/run` on a fresh
 | worst slack, typical Liberty, ideal clocks | 4.955 ns setup and 0.424 ns hold |
 | flow wall time | 14 s for `make block`, with `make lef` |
 
+ep_jamb_dff was later redrawn at 54 sites instead of 50 (design note for ep_jamb_dff, Layout). `make block` on the commit of that change placed the same 64 cells at a utilisation of 49.5 % with 1032 gap taps, routed with 0 violations and 0 antenna violations, and gave worst slacks of 4.967 ns setup and 0.425 ns hold. The rest of this section describes the earlier figures.
+
 The slack is set by block/cdc_handshake/cdc_handshake.sdc, which gives the testbench's periods, 2 ns of input and output delay, and no timed path between the clocks. The worst setup path runs from rst_b through an inverter, a NAND and an inverter to a clk_b flop. Without wires OpenSTA gives 7.3 - 2.0 - 0.145 (gates) - 0.169 (setup) = 4.986 ns on that path, and the stage delays and setup time it lists add up to that figure. The wires of the global route take 31 ps more. The worst hold path, 0.388 ns without wires, is a clk_a flop through a NAND and an inverter into another clk_a flop (0.285 ns of CK-to-Q and gates against a hold time of -0.103 ns).
 
 signoff's routed check passes on this block. It found every row cell as now drawn, 826 devices matched in LVS, and the kit's KLayout DRC found no violation. signoff notes that it does not check the block's timing, antennas or density there. The antenna and slack figures above come from our own flow (check_antennas and OpenSTA with wires from the global route), and the metal density of the block is not checked.

@@ -37,6 +37,20 @@ At each grid point the related pin rises once and falls once, with the other inp
 
 The time-step figure comes from one grid point of the ep_nand2_x1 A to Y arc at typ (slew 329.4 ps, 6 fF). There, a run with a 40 times smaller step and reltol 1e-6 gave a rise transition of 115.4 ps. The 20 ps step gave 118.5 ps and the 4 ps step 115.5 ps.
 
+## Extraction with resistance
+
+signoff extracts the library with `parasitics = "rc"` (signoff/epochsync.toml), so the netlists that `make lib` and the benches read carry the resistance of the poly and Metal1 wiring as well as its capacitance. That puts the long poly lanes of ep_jamb_dff and the supply path through the inner ring strips into the figures. Magic splits each resistive net into pieces named after the net (a__label0xt5, ckn__a_380_276n0), and each net's capacitance summed over its pieces equals that of the capacitance-only extraction. The kit cell sg13g2_inv_1, which only tests/meta.test extracts, stays capacitance-only.
+
+The effect of resistance alone was measured on the commit before the switch (746d237), whose ep_jamb_dff is the previous layout. lib/ of that commit was compared with `make lib` of the same tree with `parasitics = "rc"`, by `tclsh char/lib_change.tcl OLD.lib NEW.lib`, which prints the largest relative change per cell and kind of figure. A capacitance-only `make lib` of the same tree reproduced lib/ byte for byte, so the change is that of resistance alone.
+
+| Cell | Largest timing change at typ | at slow | Other figures |
+|---|---|---|---|
+| ep_inv_x1 | fall transition +0.96 % (18.6 ps, 1 fF) | fall transition +0.79 % | capacitance and leakage under 0.01 % |
+| ep_nand2_x1 | fall transition +0.66 % (18.6 ps, 1 fF) | B to Y fall transition +0.39 % | capacitance and leakage under 0.01 % |
+| ep_jamb_dff | CK to Q fall transition +2.64 % (1263 ps, 180 fF); setup +1.90 % | CK to Q fall transition +1.69 %; setup +1.15 % | pin capacitance under 0.7 %, energy under 1.1 %, leakage under 0.01 % |
+
+Energy entries that lie within about 3e-5 pJ of zero change by large percentages (ep_nand2_x1 fall_power −25 % at typ) with absolute changes of 1e-6 pJ or less. ep_tap has no tables.
+
 ## Figures and their definitions
 
 | Figure | Liberty | Measured as |
@@ -167,13 +181,24 @@ The table below is part of the output of `tclsh char/kit_compare.tcl`, which rea
 
 The delays of ep_inv_x1 are within 11 % of the kit's inverter at typ. ep_nand2_x1 falls up to 20 % faster than the kit's nand2 except from pin A at the lightest point (9 % slower), and rises 15 to 60 % slower, as its sizing chose (bench/sizing/results.md). Its rise from pin A is the slower of the two, because A drives the n device next to VSS, so the pull-up must also charge the node between the n devices.
 
-ep_jamb_dff is characterised on the netlist that `signoff extract` writes from its layout. `make lib` for all four cells at both corners, on 2026-12-20 with eight workers on the 8-core machine, gave:
+ep_jamb_dff is characterised on the netlist that `signoff extract` writes from its layout. `make extract lib` for all four cells at both corners, on 2026-12-20 with eight workers on the 8-core machine while two other benches shared it, gave:
 
 | Runs | Transient analyses | Wall time | CPU time |
 |---|---|---|---|
-| 96 | 1170 | 3 min 14 s | 23 min |
+| 96 | 1166 | 21 min 37 s | 97 min |
 
-ep_jamb_dff takes 86 of the runs and nearly all of the time. Before the layout existed, the same cell was characterised once on a development netlist, the schematic with each M card rewritten as an X card and no wiring capacitance (MD5 of that schematic abbd56cf8f9ce64a87807185d5bcdc67), and a stand-in LEF of 13.44 by 5.04 um, in 86 runs with three workers (8 min 3 s, 1413 s of CPU). The first run of the second opinion is from that netlist. OpenSTA and Yosys read the Liberty files of the extracted run, in signoff's liberty check. The second opinion above compares both netlists at typ.
+ep_jamb_dff takes 86 of the runs and nearly all of the time. The capacitance-only extraction of the first layout took 3 min 14 s alone on the machine.
+
+The redrawn ep_jamb_dff (R3-1 of the design review) changed its own tables as below, by `tclsh char/lib_change.tcl` on lib/ of the previous commit against lib/ of the commit that redraws it. Both sides include the switch to resistance, which alone moves no timing figure by more than 2.7 % (Extraction with resistance).
+
+| Kind | Largest change at typ | at slow | Where |
+|---|---|---|---|
+| delay | -3.1 % | -3.1 % | CK to Q fall at 1263 ps and 180 fF |
+| transition | -12.0 % | -13.6 % | CK to Q rise at 1263 ps and 1 fF |
+| setup and hold | +45.7 % (hold -151 to -82 ps) | +44.3 % (hold -226 to -126 ps) | hold, D rising, at a data slew of 18.6 ps and a clock slew of 1263 ps |
+| internal energy | +37.6 % | +36.9 % | CK to Q rise at 96.6 ps and 6 fF |
+| pin capacitance | +2.5 % | +2.6 % | D |
+| leakage | +13.4 % | +12.9 % | wider pair and slave devices | Before the layout existed, the same cell was characterised once on a development netlist, the schematic with each M card rewritten as an X card and no wiring capacitance (MD5 of that schematic abbd56cf8f9ce64a87807185d5bcdc67), and a stand-in LEF of 13.44 by 5.04 um, in 86 runs with three workers (8 min 3 s, 1413 s of CPU). The first run of the second opinion is from that netlist. OpenSTA and Yosys read the Liberty files of the extracted run, in signoff's liberty check. The second opinion above compares both netlists at typ.
 
 ## Not yet characterised
 

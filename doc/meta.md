@@ -70,47 +70,49 @@ tests/meta.test runs the bench's procedures on an ideal latch (tests/cases/meta/
 
 ## Results
 
-From `signoff run signoff/epochsync.toml --only spec` on 2026-12-20, on the tree of the commit that adds this page (build/signoff/epochsync/spec/meta_jamb). Both corners ran at once on 8 cores.
+From `signoff run signoff/epochsync.toml` on 2026-12-20, on the tree of the commit that redraws ep_jamb_dff with short storage nodes and extracts the library with resistance (build/signoff/epochsync/spec/meta_jamb). Both corners ran at once on 8 cores.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | Row |
 |---|---|---|---|
-| tau (greater of tau1 and tau0) | 50.71 ps | 96.24 ps | at most 65 ps: passes at typ, fails at slow |
-| tau1 | 50.71 ps | 96.24 ps | |
-| tau0 | 42.19 ps | 79.28 ps | |
-| tau mismatch | 18.35 % | 19.33 % | at most 10 %: fails |
-| tau1 and tau0 on the master nodes | 51.27 and 51.03 ps | 96.91 and 96.47 ps | |
-| tau_ss | 52.84 ps | 99.08 ps | |
-| tau / tau_ss | 0.960 | 0.971 | 0.5 to 2.0: passes |
-| t_a (tau1 side plus tau0 side) | 60.4 ps (44.4 + 16.0) | 85.1 ps (56.1 + 29.0) | |
-| CK-to-Q rise and fall | 181.1 and 202.1 ps | 305.5 and 323.2 ps | |
-| CK-to-Q mismatch | 10.94 % | 5.62 % | at most 15 %: passes |
-| tau_slave (on Q, and on SA and SB) | 90.3 and 88.9 ps | 178.2 and 176.0 ps | none yet |
-| FO4 | 79.4 ps | 125.9 ps | |
-| tau / FO4 | 0.639 | 0.765 | stretch, printed only |
-| fit residual tau1, tau0, slave | 1.1, 5.7, 1.7 ps | 1.3, 15.9, 2.3 ps | |
-| bench wall time | 180 s | 160 s | |
+| tau (greater of tau1 and tau0) | 34.11 ps | 63.61 ps | at most 65 ps: passes |
+| tau1 | 34.11 ps | 63.61 ps | |
+| tau0 | 32.40 ps | 60.69 ps | |
+| tau mismatch | 5.14 % | 4.70 % | at most 10 %: passes |
+| tau1 and tau0 on the master nodes | 35.11 and 35.10 ps | 65.00 and 64.98 ps | |
+| tau_ss | 37.29 ps | 68.04 ps | |
+| tau / tau_ss | 0.915 | 0.935 | 0.5 to 2.0: passes |
+| t_a (tau1 side plus tau0 side) | 57.3 ps (42.3 + 15.0) | 73.9 ps (51.3 + 22.6) | |
+| CK-to-Q rise and fall | 186.4 and 204.8 ps | 309.8 and 324.8 ps | |
+| CK-to-Q mismatch | 9.40 % | 4.74 % | at most 15 %: passes |
+| tau_slave (on Q, and on SA and SB) | 100.9 and 100.6 ps | 198.9 and 198.4 ps | none yet |
+| FO4 | 79.9 ps | 126.4 ps | |
+| tau / FO4 | 0.427 | 0.503 | stretch, printed only |
+| fit residual tau1, tau0, slave | 1.2, 0.1, 2.3 ps | 1.7, 0.1, 2.6 ps | |
+| bench wall time | 448 s | 401 s | |
 
-Capacitance of the storage nodes at the held point (A and B at 0.569 V at typ, 0.513 V at slow):
+Capacitance of the storage nodes at the held point (A and B at 0.562 V at typ, 0.507 V at slow):
 
 | Node | typ total | wiring | devices | slow total | wiring | devices |
 |---|---|---|---|---|---|---|
-| A | 21.67 fF | 10.09 fF | 11.58 fF | 21.10 fF | 10.09 fF | 11.01 fF |
-| B | 17.43 fF | 6.62 fF | 10.81 fF | 17.04 fF | 6.62 fF | 10.42 fF |
+| A | 18.70 fF | 4.42 fF | 14.28 fF | 17.80 fF | 4.42 fF | 13.38 fF |
+| B | 18.66 fF | 4.49 fF | 14.18 fF | 17.88 fF | 4.49 fF | 13.39 fF |
 
-Each total counts the A to B coupling twice. The coupling itself is 3.70 fF at typ (3.58 fF at slow), of which 1.21 fF is wiring and the rest comes from the devices between the two nodes.
+Each total counts the A to B coupling twice. The coupling itself is 4.49 fF at typ (4.09 fF at slow), of which 0.60 fF is wiring and the rest comes from the devices between the two nodes. The wiring is summed over the pieces into which the extraction with resistance splits each net.
+
+The first layout of ep_jamb_dff, measured the same way on capacitance-only netlists, gave tau of 50.7 ps at typ and 96.2 ps at slow, a tau mismatch of 18 and 19 %, and 10.1 and 6.6 fF of wiring on A and B (R3-1 of the design review; the design note for ep_jamb_dff, section Sizing, gives the steps between).
 
 ## Findings
 
-- tau at the slow corner is 96 ps against the 65 ps row, as the review's bisection found (R3-1). Wiring is 47 % of A and 38 % of B, so the layout rework that shortens A and B is the next step.
-- On Q, tau0 comes out 18 to 19 % under tau1, while the master nodes alone agree within 0.5 %. While the master sits at balance with CK high, the slave's pull-up and pull-down on SA are both partly on, and SA drifts from 0.2 V to 0.7 V on the D-falling side. Q then falls sooner after the master resolves, the deeper the offset, which flattens the Q curve. On the D-rising side SA stays low and the curve is straight (residual 1.1 ps). The Q figures are the ones the rows judge, so jamb_tau_match stays open. The same drift means Q of ep_jamb_dff can stand near half the swing while the master is still metastable, which ep_rsync_dff's filter is meant to prevent.
-- The slave's own tau is 1.8 times the master's at both corners. With tools/mtbf.tcl this matters only when CK falls before the master resolves, but it is the figure to use for the low phase.
-- tau / FO4 is 0.64 and 0.77, well above the published ratio of about 1 to 3 for a jamb latch, again because of the wiring on A and B.
+- tau at the slow corner is 63.6 ps against the 65 ps row, a margin of 2 %. Wiring is a quarter of each node's capacitance. The pair's p devices could not grow past 1.5 um without losing the write at 0.6 V (bench/sizing/jamb_results.md).
+- On Q, tau0 comes out 5 % under tau1 at both corners, while the master nodes agree within 0.1 %. With the first slave the gap was 18 to 19 %: while the master sits at balance with CK high, the slave's pull-up and pull-down on SA are both partly on and SA drifts, so Q moves before the master resolves and the Q curve flattens on one side. Narrower p inputs and wider n stacks in the slave put its input threshold nearer the pair's metastable level and cut that drift.
+- The slave's own tau is 3 times the master's at both corners. With tools/mtbf.tcl this matters only when CK falls before the master resolves, but it is the figure to use for the low phase.
+- tau / FO4 is 0.43 and 0.50, above the published ratio of about 1 to 3 for a jamb latch.
 
 ## MTBF tool
 
 tools/mtbf.tcl computes P_sf = t_a f_clock exp(-T_w / tau) and MTBF = 1 / (f_data P_sf). For a chain of n flops, T_w = (n - 1)(T_clock - t_setup - t_cq), plus a slack after the last flop only when it is given (R2-2). With a slave tau, each interval resolves with the master's tau over the high phase (duty times the period) and with the slave's over the rest, from which setup and CK-to-Q are taken (R2-1). Stated slack is counted at the greater tau.
 
     tclsh tools/mtbf.tcl -ta 200e-12 -fclock 500e6 -tau 200e-12 -tw 4.2e-9 -fdata 1e6
-    tclsh tools/mtbf.tcl -ta 60.4e-12 -fclock 100e6 -tau 50.71e-12 -flops 2 -overhead 0.35e-9 -tau_slave 90.3e-12
+    tclsh tools/mtbf.tcl -ta 57.3e-12 -fclock 100e6 -tau 34.11e-12 -flops 2 -overhead 0.35e-9 -tau_slave 100.9e-12
 
 tests/mtbf.test holds the lecture example (7.6e-11), two flops at 500 MHz (9.1e-5), three flops (0.1 exp(-14) = 8.3e-8), the review's 8 ns case (exponent 18.67 with a 2 ns slave tau, 33.33 without), slack at the greater tau in both orders, and bad input.

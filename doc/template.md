@@ -91,6 +91,6 @@ HR.4 fails a node that has no label, a label on another layer than Metal1, or a 
 | ep_inv_x1 | 4 | 9.68 | sg13g2_inv_1 | 5.44 |
 | ep_nand2_x1 | 5 | 12.10 | sg13g2_nand2_1 | 7.26 |
 | ep_tap | 1 | 2.42 | | |
-| ep_jamb_dff | 50 | 120.96 | sg13g2_dfrbp_1 | 52.62 |
+| ep_jamb_dff | 54 | 130.64 | sg13g2_dfrbp_1 | 52.62 |
 
-The areas are signoff's lvs figures. The rings and the taller row cost about 1.7 times the kit's area for the small gates. ep_jamb_dff pays 2.3 times, because Metal1 is its only routing layer and several of its sections keep free tracks over their devices (doc/ep_jamb_dff.md).
+The areas are signoff's lvs figures. The rings and the taller row cost about 1.7 times the kit's area for the small gates. ep_jamb_dff pays 2.5 times, because Metal1 is its only routing layer, several of its sections keep free lanes over their devices, and its storage nodes are kept short at the cost of width (doc/ep_jamb_dff.md).

@@ -6,7 +6,7 @@ A known miss is a test case that fails today. It stays in its test file under th
 
 There are no known misses. The HR.5 blocks that the test writes (two rows, an empty site, cells 0.250 and 0.255 um apart, a row without its end cap) give the expected verdicts. Each fault layout in tests/cases/hardening fails the rule it was made for, the HR.3 layouts at or just past the limit pass, and the four real cells pass, ep_jamb_dff with both of its latches measured.
 
-## char.test, crosscheck.test, liberty.test, compare.test, ngspice.test and sizing.test
+## char.test, crosscheck.test, liberty.test, compare.test, lib_change.test, ngspice.test and sizing.test
 
 There are no known misses. The switch-level cells of tests/cases/char/ideal meet their hand figures within the tolerances that doc/characterisation.md gives.
 
