@@ -16,6 +16,53 @@ set bus_p 4.31              ;# poly over the slave's p fingers: CKS, then CKD
 set lane_dh 4.46            ;# poly over the reset half: D
 set lane_ckn 4.45           ;# Metal1 under the VDD rail: CKN
 
+# One half of the master from its first VSS contact at x0: three stacks whose clock
+# devices drain into the node (n0, n1), the node's inverter with three n fingers (g3, g2,
+# g1 on the other node) and its p device as two fingers, and the node's drain n2 through
+# both rows. The data gates reach a lane at y_data. Returns the n and p strips.
+proc half {x0 y_data node} {
+    global n_pad p_pad tg lane_ckn
+    set n [ep::strip ndiff 0.51 1.31 $x0 {
+        {c v0} {g data1} {g ckn1} {c n0} {g ckn2 0.34} {g data2} {c v1} {g data3} {g ckn3}
+        {c n1 0.34} {g g3} {c v2} {g g2} {c n2} {g g1} {c v3}
+    }]
+    set p [ep::strip pdiff 3.27 4.02 [dict get $n v2] {{c vl} {g g2} {c n2} {g g1} {c vr}}]
+    foreach gate {data1 data2 data3 ckn1 ckn2 ckn3 g3 g2 g1} contact {1 0 0 0 1 1 0 0 0} {
+        ep::pad n [dict get $n $gate] 1.31 $contact
+    }
+    foreach {left right} {ckn1 ckn2 data2 data3 g3 g2 g2 g1} {
+        ep::bridge [dict get $n $left] [dict get $n $right] $n_pad
+    }
+    foreach name {v0 v1 v2 v3} {
+        ep::vss_down [dict get $n $name]
+    }
+    foreach name {vl vr} {
+        ep::vdd_down [dict get $p $name]
+    }
+    # Data gates to their lane, CKN gates to the rail lane
+    ep::poly_contact [dict get $n v1] $n_pad
+    foreach x [list [dict get $n data1] [dict get $n v1]] {
+        ep::wire [list $x $n_pad $x $y_data]
+        ep::poly_contact $x $y_data
+    }
+    foreach gate {ckn2 ckn3} {
+        set x [dict get $n $gate]
+        ep::wire [list $x $n_pad $x $lane_ckn]
+    }
+    # Stack contacts to the poly between the strips, offset from the CKN columns
+    foreach {name side} {n0 -1 n1 1} {
+        set x [dict get $n $name]
+        set xj [expr {$x + $side * 0.15}]
+        ep::wire [list $x 1.0 $x 1.2 $xj 1.2 $xj $tg]
+        ep::poly_contact $xj $tg
+    }
+    set x [dict get $n n2]
+    ep::wire [list $x 1.0 $x 3.5]
+    ep::poly_contact $x $tg
+    ep::node_label $node $x 1.9
+    return [list $n $p]
+}
+
 # D AND ITS INVERTER (MN3, MP3)
 set l [ep::strip ndiff 0.81 1.31 0.485 {{c vss} {g d} {c dn}}]
 set lp [ep::strip pdiff 3.27 4.02 0.485 {{c vdd 0 {3.45 3.95}} {g d} {c dn 0.255 {3.34 3.80}}}]
@@ -35,59 +82,20 @@ ep::poly_contact $x_dn $lane_low
 
 # RESET HALF: three reset stacks (MN10 to MN15), then the n devices of the inverter
 # that drives B (MN17, MN17B, MN17C) and its p device (MP17) as two fingers
-set bh [ep::strip ndiff 0.51 1.31 [expr {$x_dn + 0.34}] {
-    {c v0} {g dn1} {g ckn1} {c b0} {g ckn2 0.34} {g dn2} {c v1} {g dn3} {g ckn3}
-    {c b1 0.34} {g a3} {c v2} {g a2} {c b2} {g a1} {c v3}
-}]
-set bp [ep::strip pdiff 3.27 4.02 [dict get $bh v2] {
-    {c vl} {g a2} {c b2} {g a1} {c vr}
-}]
-foreach gate {dn1 dn2 dn3 ckn1 ckn2 ckn3 a3 a2 a1} contact {1 0 0 0 1 1 0 0 0} {
-    ep::pad n [dict get $bh $gate] 1.31 $contact
-}
-foreach gate {a2 a1} {
+lassign [half [expr {$x_dn + 0.34}] $lane_low B] bh bp
+foreach gate {g2 g1} {
     ep::pad p [dict get $bp $gate] 3.27 0
 }
-foreach {left right} {ckn1 ckn2 dn2 dn3 a3 a2 a2 a1} {
-    ep::bridge [dict get $bh $left] [dict get $bh $right] $n_pad
-}
-ep::bridge [dict get $bp a2] [dict get $bp a1] $p_pad
-foreach name {v0 v1 v2 v3} {
-    ep::vss_down [dict get $bh $name]
-}
-foreach name {vl vr} {
-    ep::vdd_down [dict get $bp $name]
-}
-ep::poly_contact [dict get $bh v1] $n_pad
-# DN and CKN gates
-foreach {x track} [list [dict get $bh dn1] $lane_low [dict get $bh v1] $lane_low] {
-    ep::wire [list $x $n_pad $x $track]
-    ep::poly_contact $x $track
-}
-foreach gate {ckn2 ckn3} {
-    set x [dict get $bh $gate]
-    ep::wire [list $x $n_pad $x $lane_ckn]
-}
+ep::bridge [dict get $bp g2] [dict get $bp g1] $p_pad
 ep::bridge [expr {$x_dn - 0.15}] [expr {[dict get $bh v1] + 0.15}] $lane_low 0.16
-# B: the stack contacts to the poly between the strips, the drain through both rows
-foreach {name side} {b0 -1 b1 1} {
-    set x [dict get $bh $name]
-    set xj [expr {$x + $side * 0.15}]
-    ep::wire [list $x 1.0 $x 1.2 $xj 1.2 $xj $tg]
-    ep::poly_contact $xj $tg
-}
-set x [dict get $bh b2]
-ep::wire [list $x 1.0 $x 3.5]
-ep::poly_contact $x $tg
-ep::node_label B $x 1.9
 
 # CROSSING: the gates on A leave the reset half on both pad rows and meet A's poly between
 # the strips in the gap. B's poly between the strips climbs to the low lane there and runs
 # over the set stacks to the gates on B, away from A.
 set x_b [expr {[dict get $bp vr] + 0.39}]
 set x_a [expr {$x_b + 0.64}]
-ep::bridge [dict get $bh a1] $x_a $n_pad
-ep::bridge [dict get $bp a1] $x_a $p_pad 0.16
+ep::bridge [dict get $bh g1] $x_a $n_pad
+ep::bridge [dict get $bp g1] $x_a $p_pad 0.16
 foreach y [list $n_pad $tg $p_pad] {
     ep::poly_contact $x_a $y
 }
@@ -95,65 +103,27 @@ ep::wire [list $x_a $n_pad $x_a $p_pad]
 ep::poly_contact $x_b $tg
 ep::poly_contact $x_b $lane_low
 ep::wire [list $x_b $tg $x_b $lane_low]
-ep::bridge [expr {[dict get $bh b0] - 0.15}] [expr {$x_b + 0.15}] $tg 0.16
+ep::bridge [expr {[dict get $bh n0] - 0.15}] [expr {$x_b + 0.15}] $tg 0.16
 
 # SET HALF: three set stacks (MN4 to MN9), then the n devices of the inverter that
 # drives A (MN16, MN16B, MN16C) and its p device (MP16) as two fingers
-set ah [ep::strip ndiff 0.51 1.31 [expr {$x_a + 0.39}] {
-    {c v0} {g d1} {g ckn4} {c a0} {g ckn5 0.34} {g d2} {c v1} {g d3} {g ckn6}
-    {c a1 0.34} {g b3} {c v2} {g b2} {c a2} {g b1} {c v3}
-}]
-set ap [ep::strip pdiff 3.27 4.02 [dict get $ah v2] {
-    {c vl} {g b2} {c a2} {g b1} {c vr}
-}]
+lassign [half [expr {$x_a + 0.39}] $lane_d A] ah ap
 set ap [dict merge $ap [ep::strip pdiff 3.27 3.72 [dict get $ap vr] {
     {c vr 0 {3.34 3.95}} {g b19 0.44} {g cks1} {c sa 0.34}
 }]]
-foreach gate {d1 d2 d3 ckn4 ckn5 ckn6 b3 b2 b1} contact {1 0 0 0 1 1 0 0 0} {
-    ep::pad n [dict get $ah $gate] 1.31 $contact
-}
-foreach gate {b2 b1 b19} contact {0 0 1} {
+foreach gate {g2 g1 b19} contact {0 0 1} {
     ep::pad p [dict get $ap $gate] 3.27 $contact
 }
-foreach {left right} {ckn4 ckn5 d2 d3 b3 b2 b2 b1} {
-    ep::bridge [dict get $ah $left] [dict get $ah $right] $n_pad
-}
-ep::bridge [dict get $ap b2] [dict get $ap b19] $p_pad
-foreach name {v0 v1 v2 v3} {
-    ep::vss_down [dict get $ah $name]
-}
-foreach name {vl vr} {
-    ep::vdd_down [dict get $ap $name]
-}
-ep::poly_contact [dict get $ah v1] $n_pad
+ep::bridge [dict get $ap g2] [dict get $ap b19] $p_pad
 # B from the gap to the gates, dropping to the pad row before the p fingers
 set x_drop [expr {[dict get $ap vl] - 0.30}]
 ep::bridge [expr {$x_b - 0.15}] [expr {$x_drop + 0.08}] $lane_low 0.16
 ep::rect poly [expr {$x_drop - 0.08}] [expr {$p_pad - 0.08}] [expr {$x_drop + 0.08}] [expr {$lane_low + 0.08}]
-ep::bridge [expr {$x_drop - 0.08}] [dict get $ap b2] $p_pad 0.16
-# D and CKN gates; D drops from the upper bus to its own lane in the gap
+ep::bridge [expr {$x_drop - 0.08}] [dict get $ap g2] $p_pad 0.16
+# D drops from the upper bus to its own lane in the gap
 ep::bridge [expr {$x_d - 0.065}] [expr {$x_b + 0.08}] $lane_dh 0.16
 ep::rect poly [expr {$x_b - 0.08}] [expr {$lane_d - 0.08}] [expr {$x_b + 0.08}] [expr {$lane_dh + 0.08}]
 ep::bridge [expr {$x_b - 0.08}] [expr {[dict get $ah v1] + 0.15}] $lane_d 0.16
-foreach x [list [dict get $ah d1] [dict get $ah v1]] {
-    ep::wire [list $x $n_pad $x $lane_d]
-    ep::poly_contact $x $lane_d
-}
-foreach gate {ckn5 ckn6} {
-    set x [dict get $ah $gate]
-    ep::wire [list $x $n_pad $x $lane_ckn]
-}
-# A: the stack contacts to the poly between the strips, the drain through both rows
-foreach {name side} {a0 -1 a1 1} {
-    set x [dict get $ah $name]
-    set xj [expr {$x + $side * 0.15}]
-    ep::wire [list $x 1.0 $x 1.2 $xj 1.2 $xj $tg]
-    ep::poly_contact $xj $tg
-}
-set x [dict get $ah a2]
-ep::wire [list $x 1.0 $x 3.5]
-ep::poly_contact $x $tg
-ep::node_label A $x 1.9
 
 # SLAVE INPUTS (MN18 to MN21, MP18 to MP21): SA is written from B beside the set half,
 # SB from A beside it. The n devices on CKD reach the lower bus, the p devices on CKS
@@ -165,7 +135,7 @@ set s2 [ep::strip ndiff 0.91 1.31 [expr {$x_sa + 0.51}] {{c v} {g a21 0.44} {g c
 set s2p [ep::strip pdiff 3.27 3.72 [dict get $s2 v] {{c v} {g a21 0.44} {g cks2} {c sb 0.34}}]
 set x_sb [dict get $s2 sb]
 ep::pad n [dict get $s1 b19] 1.31
-ep::bridge [dict get $ah b1] [dict get $s1 b19] $n_pad
+ep::bridge [dict get $ah g1] [dict get $s1 b19] $n_pad
 set x [dict get $s1 b19]
 ep::wire [list $x $n_pad $x $p_pad]
 ep::pad n [dict get $s2 a21] 1.31
