@@ -71,7 +71,7 @@ Poly cannot cross the rings, so every net that joins the n and p rows uses a Met
 | under the slave's n fingers | poly bus, 0.47, and Metal1, 0.54 | CKD to the slave stacks' n clock gates; SA from the slave inputs to the keepers |
 | n gate pads | poly, 1.53 | the gates on B in the set half and their slave input; the gates on A in the reset half, into the gap |
 | between the inner strips | poly, 2.29 | B through the reset half into the gap; A from the gap through the set half to its slave input; CKS from the slave to the clocks |
-| p gate pads | poly, 3.05 | the gates on A in the reset half, into the gap; the gates on B in the set half |
+| p gate pads | poly, 3.05 | the gates on A in the reset half, into the gap; the gates on B in the set half; SA from the keepers to the output |
 | over the reset stacks | poly, 3.53 | DN |
 | over the set stacks | poly, 3.53 and 4.01 | B, from the gap to the set half's p gates; D |
 | over the slave's p fingers | Metal1, 4.11, and poly bus, 4.31 | SB from the slave input to the keepers; CKS to the slave stacks' p clock gates, then CKD to the keepers' p clock gates |
