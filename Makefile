@@ -8,9 +8,11 @@ LEF_HEADER := \# Written by make lef (layout/lef.tcl) from the Magic layout; edi
 
 export CELLS
 
-# Runs one target and prints its wall time
+# Runs one target and prints its wall time and CPU time. The CPU time is the user and system
+# time of every process the target waited for, read from this shell's /proc entry.
+cpu_seconds = awk -v hz=$$(getconf CLK_TCK) '{printf "%.0f", ($$14 + $$15 + $$16 + $$17) / hz}' /proc/$$$$/stat
 timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1); status=$$?; \
-	echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+	echo "step $(1): $$(( $$(date +%s) - start )) s wall, $$($(cpu_seconds)) s CPU"; exit $$status
 
 .PHONY: all layout lef views extract lib verilog block block-sim hardening hardening-block unit signoff test clean
 

@@ -194,5 +194,36 @@ test prepare-1 {a run folder gets its deck and spiceinit, and nothing left from 
     lsort [glob -tails -directory $dir -nocomplain * .spiceinit]
 } -result {.spiceinit deck.sp}
 
+# CPU TIME
+# A stat line whose command name holds a space and a parenthesis; utime, stime, cutime and
+# cstime are 150, 50, 1000 and 200 ticks
+proc stat_file {name text} {
+    set path [file join $::scratch $name]
+    spice::write_text $path $text
+    return $path
+}
+set stat_line "4242 (tcl sh) x) S 1 4242 4242 0 -1 4194304 105 0 0 0 150 50 1000 200 20 0 1 0 55924 3366912 451\n"
+
+test cpu-1 {CPU time sums this process and its waited children, past a command name with spaces} -body {
+    set seconds [spice::cpu_seconds [stat_file stat_good $stat_line]]
+    expr {abs($seconds - 1400.0 / [spice::clock_ticks]) < 1e-9}
+} -result 1
+
+test cpu-2 {this process's own CPU time reads as a non-negative number} -body {
+    expr {[spice::cpu_seconds] >= 0}
+} -result 1
+
+test cpu-3 {a garbled tick count fails} -body {
+    list [catch {spice::cpu_seconds [stat_file stat_garbled [string map {" 1000 " " 1O00 "} $stat_line]]} message] $message
+} -result {1 {CPU time cannot be read from */stat_garbled: '1O00' is not a tick count}} -match glob
+
+test cpu-4 {a stat line cut short fails} -body {
+    list [catch {spice::cpu_seconds [stat_file stat_short "4242 (tclsh) S 1 4242 4242 0 -1 4194304 105 0 0 0 150 50\n"]} message] $message
+} -result {1 {CPU time cannot be read from */stat_short: 13 fields}} -match glob
+
+test cpu-5 {a missing stat file fails} -body {
+    list [catch {spice::cpu_seconds [file join $scratch none]} message] $message
+} -result {1 {CPU time cannot be read: *}} -match glob
+
 cleanupTests
 file delete -force $scratch

@@ -58,6 +58,42 @@ proc spice::exact {value} {
     return [format %.17g $value]
 }
 
+# CPU TIME
+# User and system time of this process and of every child it has waited for, in s.
+# Each ngspice run is closed, so waited for, before the pool reads its log.
+proc spice::cpu_seconds {{path /proc/self/stat}} {
+    if {[catch {read_text $path} text]} {
+        error "CPU time cannot be read: $text"
+    }
+    # The command name in parentheses may hold spaces, so fields are counted after it
+    set close [string last ")" $text]
+    if {$close < 0} {
+        error "CPU time cannot be read from $path: no command name"
+    }
+    set fields [regexp -all -inline {\S+} [string range $text [expr {$close + 1}] end]]
+    set ticks [lrange $fields 11 14]
+    if {[llength $ticks] != 4} {
+        error "CPU time cannot be read from $path: [llength $fields] fields"
+    }
+    foreach value $ticks {
+        if {![string is wideinteger -strict $value] || $value < 0} {
+            error "CPU time cannot be read from $path: '$value' is not a tick count"
+        }
+    }
+    return [expr {[tcl::mathop::+ {*}$ticks] / double([clock_ticks])}]
+}
+
+proc spice::clock_ticks {} {
+    variable ticks
+    if {![info exists ticks]} {
+        if {[catch {exec getconf CLK_TCK} value] || ![string is integer -strict $value] || $value < 1} {
+            error "the clock tick rate cannot be read: $value"
+        }
+        set ticks $value
+    }
+    return $ticks
+}
+
 # NETLISTS
 proc spice::read_subckt {text name} {
     set lines {}
