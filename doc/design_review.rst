@@ -1,7 +1,7 @@
 Design review
 =============
 
-DR-1 to DR-11 are the findings of the plan's design review, held before any design work, each a failing case worked through the plan. The R2 rows are a second set of cases, found later by reading the plan and the specification. DR-12 was found while fixing the row template, and R3-1 by a tau measurement of the first drawn flop.
+DR-1 to DR-11 are the findings of the plan's design review, held before any design work, each a failing case worked through the plan. The R2 rows are a second set of cases, found later by reading the plan and the specification. DR-12 was found while fixing the row template, and R3-1 by a tau measurement of the first drawn flop. R4-1 came from kick-growth runs of a bare slave before ep_rsync_dff was drawn, and R4-2 to R4-6 from one reviewer who had no part in the plan and read the changed ep_rsync_dff section with the requirements and the whole plan, each with short ngspice runs on the kit's models.
 
 The R2 cases concern ep_rsync_dff, the MTBF tool and the results page. They were worked through by arithmetic when found. tools/mtbf.tcl now exists and its tests reproduce R2-1 and R2-2, and the meta bench measures the slave's tau on ep_jamb_dff. ep_rsync_dff and the results page are not built yet, so the fix for those parts is written here as the rule they must follow, and each such case stands on signoff/pending until it is covered.
 
@@ -98,4 +98,34 @@ The R2 cases concern ep_rsync_dff, the MTBF tool and the results page. They were
      - ep_jamb_dff as first drawn: A ran under the VDD rail to the slave's last column and B on 0.16 um poly to its first, with 8.9 fF and 5.4 fF of wiring and 1.2 fF between them. A bisection of the extracted netlist gave tau of 96 ps at ss 1.08 V 125 C against the 65 ps row, and 53 ps with that wiring deleted. The plan budgeted wire only for ep_rsync_dff.
      - high
      - The master is redrawn in two halves that face each other across a gap, each with the stacks and the inverter of one node and joined on the poly between the inner strips, with the slave's input devices beside the half that drives A and no storage node along the rail or a clock lane. The pair is resized with the meta bench (n 2.4 um, p 1.5 um per inverter), and the library is extracted with parasitics = "rc". The wiring is now 3.8 fF on A and 3.9 fF on B, of which 0.6 fF lies between them, against 8.9 and 5.4 fF (doc/ep_jamb_dff.md).
-     - spec:jamb_tau at both corners, 34.1 ps at typ and 63.6 ps at slow (passing)
+     - spec:jamb_tau at both corners, 34.2 ps at typ and 63.7 ps at slow with the bench of R4-2 (passing)
+   * - R4-1
+     - ep_rsync_dff with a plain cross-coupled slave: kick growth of a bare pair (0.4 to 0.8 um n, 2 fF a node) gives 4.3 to 6.6 ns at tt 0.6 V 27 C and 0.29 to 0.50 us at ss 0.6 V -25 C, against a boosted master of 105 to 240 ps. When CK falls during resolution, the low phase adds nearly nothing to the MTBF exponent.
+     - high
+     - The slave gets its own boost or another circuit that meets the locked rows rsync_tau_slave (at most 120 ps at the corner supply) and rsync_tau_slave_lv (at most 1050 ps at 0.6 V).
+     - spec:rsync_tau_slave and spec:rsync_tau_slave_lv (pending until ep_rsync_dff and its slave are built, in the issues that draw the cell and redesign its slave)
+   * - R4-2
+     - The meta bench at tt 0.6 V 27 C and ss 0.6 V -25 C: with D 400 ps before CK the master of ep_jamb_dff is never written, the first bracket of plus and minus 400 ps never sees the new value, and at ss -25 C a 0.4 ns known-value pulse leaves the slave at its balance. No 0.6 V row can be measured.
+     - high
+     - Every stimulus time follows the operating point: master and slave are preset and checked, the bench measures the write and the nominal CK-to-Q at each condition and sets the edge, the first bracket and the windows from them, and a finer step is forced around the CK edges where FO4 / 8 is under tau_ss / 50.
+     - tests/meta.test write-1 and write-2, an ideal latch at 0.6 V whose write takes 1.1 ns; preset-1 to preset-4; meta_jamb at 0.6 V, 27 C and -25 C for tt and ss (doc/meta.md, section Results), which measured every figure at three of the four conditions and not tau0 or the slave at ss -25 C
+   * - R4-3
+     - The slave's tau at ss 0.6 V -25 C with a slave of 0.5 ns: deep points are counted past the CK-to-Q from the rising edge, but slave delays run from CK falling, so the fit gets fewer than four points.
+     - high
+     - The slave's deep part is counted from its own delay after CK falls, the least of its delays, and points at which Q moved before CK fell are left out.
+     - tests/meta.test slave-1 to slave-4, an ideal flip-flop whose slave has a fifth of the master's tau, fitted within 5 % on four points
+   * - R4-4
+     - boost_cut at ss 0.6 V -25 C: tau_ss about 370 ns, a window of 40 tau_ss is about 15 us, and a step capped at 3.1 ps gives about 4.8 million steps a run, so the fault would fail by time-out.
+     - high
+     - Fixed step tau_ss / 50 with ramps of at least ten steps, and a budget of runs and time points that the bench enforces.
+     - tests/meta.test huge-1 to huge-3, an ideal latch of 370 ns measured within 0.1 % in the runs and time points of the 78 ps latch. The boost_cut fault itself is pending with ep_rsync_dff. On ep_jamb_dff at ss 0.6 V -25 C, whose tau_ss is about 100 FO4, the fixed step did not resolve the cell's edges (doc/meta.md, section Stimulus), which the fault at that condition will meet as well
+   * - R4-5
+     - A full CI run with meta_rsync at its six conditions would take 6 to 10 CPU-hours, because meta_jamb cost about 30 CPU-minutes a corner and the characterisation of ep_jamb_dff most of CI's 100 CPU-minutes.
+     - high
+     - Budget per unit of work in the plan. The meta bench runs two offsets a round around a secant estimate of the balance point and counts its runs and time points against a budget of 250 runs and 160,000 points; the characteriser starts its constraint searches from their neighbours.
+     - meta_jamb cpu_s at both corners and each CI step's wall and CPU time (doc/meta.md, section Cost, and doc/characterisation.md)
+   * - R4-6
+     - rsync_tau at slow_1p08V_125C with 4.5 fF of wire on each node and the jamb's three 0.8 um stacks: the bare core gives 39.4 ps and 328 to 342 ps at ss 0.6 V -25 C, before the slave and extraction.
+     - medium
+     - Small set and reset stacks, and the schematic with 4.5 fF on each node stays 30 % under every rsync row before layout.
+     - spec:rsync_tau and spec:rsync_tau_lv (pending, in the issue that draws ep_rsync_dff)

@@ -15,7 +15,8 @@ set hand_tau [expr {(10e-15 + 2 * 2e-15) / (200e-6 - 1 / 50e3)}]
 
 proc ideal {name args} {
     return [meta::settings [list -header [file join $::cases header.spice] -netlist [file join $::cases ideal_latch.sp] \
-        -dir [file join $::scratch $name] -vdd 1.2 -cell ideal_latch -inverter "" -slave "" -jobs 8 {*}$args]]
+        -dir [file join $::scratch $name] -vdd 1.2 -cell ideal_latch -inverter "" -storage {x1.a x1.b} -slave "" \
+        -jobs 8 {*}$args]]
 }
 
 proc within {value reference share} {
@@ -24,13 +25,15 @@ proc within {value reference share} {
 
 set plain [meta::measure [ideal plain]]
 
-# The balance point of the first run lies on a probe of the first round: with 8 jobs and two
-# searches each round tries 4 offsets, the first at a fifth of the bracket.
+# The balance point of the first run lies on a probe of the first round, which splits the
+# bracket in three. The bracket stays inside the default one, so the edge does not move.
 set d0 [expr {[tcl::mathop::+ {*}[dict get $plain brackets tau1]] / 2.0}]
-set reach 100e-12
-set edge_run [meta::measure [ideal edge -bracket [list [expr {$d0 - $reach}] [expr {$d0 + 4 * $reach}]]]]
+set reach 30e-12
+set edge_run [meta::measure [ideal edge -bracket [list [expr {$d0 - $reach}] [expr {$d0 + 2 * $reach}]]]]
 
 test latch-1 {tau1 of the ideal latch lies within 5 % of the hand value} -body {
+    puts [format "latch-1: tau1 %.2f and tau0 %.2f ps against %.2f ps" [expr {[dict get $plain fits tau1 tau] * 1e12}] \
+        [expr {[dict get $plain fits tau0 tau] * 1e12}] [expr {$hand_tau * 1e12}]]
     within [dict get $plain fits tau1 tau] $hand_tau 0.05
 } -result 1
 
@@ -40,7 +43,7 @@ test latch-2 {tau0 of the ideal latch lies within 5 % of the hand value} -body {
 
 test latch-3 {the fit is made on the deep part, with a bracket 100 times under the smallest offset} -body {
     set fit [dict get $plain fits tau1]
-    list [expr {[dict get $fit points] >= 4}] [expr {[dict get $fit bracket] * 100 <= [meta::smallest_offset]}]
+    list [expr {[dict get $fit points] >= 4}] [expr {[dict get $fit bracket] * 100 <= [meta::smallest_offset [dict get $plain timing]]}]
 } -result {1 1}
 
 test latch-4 {with the balance point on a bracket edge both taus stay within 5 %} -body {
@@ -59,10 +62,147 @@ test latch-6 {the small-signal estimate of the ideal latch meets the hand value 
 } -result {1 1 1 1}
 
 test latch-7 {a latch whose Q does not resolve in the longest window fails with its own message} -body {
-    set settings [meta::settings [list -header [file join $cases header.spice] -netlist [file join $cases ideal_latch.sp] \
-        -dir [file join $scratch slow] -vdd 1.2 -cell slow_latch -storage {x1.a x1.b} -inverter "" -slave "" -jobs 8]]
-    list [catch {meta::measure $settings} message] $message
+    list [catch {meta::measure [ideal slow -cell slow_latch]} message] $message
 } -match glob -result {1 {nominal_rise did not resolve within * ps after the edge*}}
+
+# STIMULUS FROM THE OPERATING POINT
+# The latch with 4757 times the capacitance: tau of 370 ns, the loads-off figure of ep_rsync_dff
+# at ss, 0.6 V, -25 C. The step follows tau_ss, so the run costs what the 78 ps latch costs.
+set huge_tau [expr {(47.57e-12 + 2 * 9.514e-12) / (200e-6 - 1 / 50e3)}]
+set huge [meta::measure [ideal huge -cell huge_latch]]
+
+test huge-1 {an ideal latch of tau 370 ns is measured within 5 %} -body {
+    puts [format "huge-1: tau1 %.2f and tau0 %.2f ns against %.2f ns, %d runs and %d time points (78 ps latch: %d and %d)" \
+        [expr {[dict get $huge fits tau1 tau] * 1e9}] [expr {[dict get $huge fits tau0 tau] * 1e9}] [expr {$huge_tau * 1e9}] \
+        [dict get $huge runs] [dict get $huge points] [dict get $plain runs] [dict get $plain points]]
+    list [within [dict get $huge fits tau1 tau] $huge_tau 0.05] [within [dict get $huge fits tau0 tau] $huge_tau 0.05]
+} -result {1 1}
+
+test huge-2 {the 370 ns latch stays inside the budget, in no more runs and time points than the 78 ps latch and a fifth} -body {
+    list [expr {[dict get $huge runs] <= $meta::most_runs}] [expr {[dict get $huge points] <= $meta::most_points}] \
+        [expr {[dict get $huge runs] <= 1.2 * [dict get $plain runs]}] [expr {[dict get $huge points] <= 1.2 * [dict get $plain points]}]
+} -result {1 1 1 1}
+
+test huge-3 {the step is tau_ss / 50 and the ramps ten steps, with no cap in picoseconds} -body {
+    set timing [dict get $huge timing]
+    list [within [dict get $timing step] [expr {$huge_tau / 50}] 0.01] [within [dict get $timing ramp] [expr {$huge_tau / 5}] 0.01]
+} -result {1 1}
+
+# At 0.6 V a write conductance of 250 uS takes over 1 ns, longer than the old fixed 1 ns period
+set slow_write_tau [expr {(100e-15 + 2 * 20e-15) / (200e-6 - 1 / 50e3)}]
+set slow_write [meta::measure [ideal slow_write -cell slow_write_latch -vdd 0.6]]
+
+test write-1 {a 0.6 V latch whose write needs more than 1 ns is measured within 5 %} -body {
+    set timing [dict get $slow_write timing]
+    puts [format "write-1: writes %.3f and %.3f ns, tau1 %.1f and tau0 %.1f ps against %.1f ps" \
+        [expr {[dict get $timing write1] * 1e9}] [expr {[dict get $timing write0] * 1e9}] \
+        [expr {[dict get $slow_write fits tau1 tau] * 1e12}] [expr {[dict get $slow_write fits tau0 tau] * 1e12}] \
+        [expr {$slow_write_tau * 1e12}]]
+    list [expr {[dict get $timing write1] > 1e-9}] [expr {[dict get $timing write0] > 1e-9}] \
+        [within [dict get $slow_write fits tau1 tau] $slow_write_tau 0.05] [within [dict get $slow_write fits tau0 tau] $slow_write_tau 0.05]
+} -result {1 1 1 1}
+
+test write-2 {the first bracket starts a write time and a ramp before the edge} -body {
+    set timing [dict get $slow_write timing]
+    set write [expr {max([dict get $timing write1], [dict get $timing write0])}]
+    set low [lindex [dict get $slow_write brackets tau1] 0]
+    expr {$low > -($write + [dict get $timing ramp])}
+} -result 1
+
+# SLAVE
+# The ideal flop's slave has a fifth of the master's tau: (2 fF + 0.8 fF) / 180 uS
+set slave_tau [expr {(2e-15 + 2 * 0.4e-15) / (200e-6 - 1 / 50e3)}]
+set flop [meta::measure [ideal flop -cell ideal_flop -storage {a b} -slave {sa sb}]]
+
+test slave-1 {a slave of a fifth of the master's tau is fitted within 5 % on at least four points} -body {
+    set fit [dict get $flop fits slave]
+    puts [format "slave-1: tau_slave %.2f ps against %.2f ps on %d points, tau1 %.2f ps" [expr {[dict get $fit tau] * 1e12}] \
+        [expr {$slave_tau * 1e12}] [dict get $fit points] [expr {[dict get $flop fits tau1 tau] * 1e12}]]
+    list [within [dict get $fit tau] $slave_tau 0.05] [expr {[dict get $fit points] >= 4}] \
+        [within [dict get $flop fits tau1 tau] $hand_tau 0.05]
+} -result {1 1 1}
+
+test slave-2 {the slave's deep part is counted from its own delay after CK falls, not from CK-to-Q} -body {
+    set fit [dict get $flop fits slave]
+    set least [tcl::mathfunc::min {*}[lmap point [dict get $fit samples] {lindex $point 1}]]
+    list [expr {[dict get $fit reference] == $least}] [expr {[dict get $fit reference] != [dict get $flop ckq_rise]}]
+} -result {1 1}
+
+test slave-3 {slave points whose Q moved before CK fell are dropped, and the least of the rest is the reference, in both orders} -body {
+    set points {{1e-11 -5e-12} {1e-12 30e-12} {1e-13 20e-12} {1e-14 40e-12}}
+    set forward [meta::slave_points $points]
+    set backward [meta::slave_points [lreverse $points]]
+    list [dict get $forward reference] [dict get $forward dropped] [dict get $backward reference] [dict get $backward dropped]
+} -result {20e-12 1 20e-12 1}
+
+test slave-4 {a slave whose Q moved before CK fell at every offset fails} -body {
+    list [catch {meta::slave_points {{1e-11 -5e-12} {1e-12 0.0}}} message] $message
+} -result {1 {Q moved before CK fell at every slave offset}}
+
+test step-1 {the step is tau_ss / 50 or FO4 / 8, whichever is less, in both orders, and the ramps ten steps} -body {
+    set tau_bound [meta::stimulus {} {tau 50e-12} 100e-12]
+    set fo4_bound [meta::stimulus {} {tau 50e-9} 100e-12]
+    set no_fo4 [meta::stimulus {} {tau 50e-9}]
+    lmap timing [list $tau_bound $fo4_bound $no_fo4] {
+        lmap key {step fine ramp clock_ramp} {format %.4g [expr {[dict get $timing $key] * 1e12}]}
+    }
+} -result {{1 1 31 31} {1000 12.5 1e+04 125} {1000 1000 1e+04 1e+04}}
+
+test step-3 {breakpoints 1.8 fine steps apart run from just before each CK ramp to 16 FO4 after it, and none without a finer step} -body {
+    set timing {step 1e-11 fine 1e-12 clock_ramp 1e-11 fo4 {fo4 1e-11}}
+    set one [lindex [meta::grid_source $timing 1e-9 ""] 0]
+    set two [lindex [meta::grid_source $timing 1e-9 5e-10] 0]
+    regexp {PWL\((.*)\)} $one -> points
+    set times [lmap {time value} $points {set time}]
+    regexp {PWL\((.*)\)} $two -> points
+    list [format %.4g [lindex $times 1]] [format %.4g [lindex $times end]] [llength $times] \
+        [expr {[llength $points] / 2}] [meta::grid_source [dict set timing fine 1e-11] 1e-9 ""]
+} -result {9.94e-10 1.167e-09 98 195 {}}
+
+test step-2 {a condition whose runs need one step more than a run may take fails before its searches} -body {
+    set saved $meta::most_run_points
+    set steps [meta::run_steps [dict get $plain timing]]
+    set meta::most_run_points [expr {$steps - 1}]
+    set past [catch {meta::measure [ideal steps_past]} message]
+    set meta::most_run_points $steps
+    set at [catch {meta::measure [ideal steps_at]}]
+    set meta::most_run_points $saved
+    list $past $at $message
+} -match glob -result {1 0 {a run of this condition takes * steps of * ps, past the * a run may take (tau_ss * ps, FO4 not measured)}}
+
+test search-1 {a search whose rounds put offsets out of order is not fitted} -body {
+    set search [meta::narrow [meta::search master 1 0.0 10.0] {{2.0 new} {4.0 old} {6.0 new} {8.0 old}}]
+    list [catch {meta::check_search tau1 $search} message] $message
+} -result {1 {tau1: 1 rounds put the new value past the old one, so the runs do not order offsets this small}}
+
+test search-2 {fits that fail are reported as not measured, with the figures that were measured} -body {
+    set saved $meta::least_fitted
+    set meta::least_fitted 9
+    set settings [ideal unfitted -cell ideal_flop -storage {a b} -slave {sa sb}]
+    set result [meta::measure $settings]
+    set meta::least_fitted $saved
+    set lines [meta::report $settings $result]
+    list [lsort [dict keys [dict get $result failures]]] [llength [lsearch -all -glob $lines tau_ss_ps*]] \
+        [llength [lsearch -all -glob $lines tau_ps*]] [lsearch -inline -glob $lines {slave not measured*}]
+} -match glob -result {{slave tau0 tau1} 1 0 {slave not measured: * points lie 3 tau past the nominal delay of * ps, and the fit needs 9}}
+
+test search-3 {a fit with too few deep points gets three offsets half a decade between its four smallest} -body {
+    set search [meta::search master 1 -1e-10 [expr {-1e-10 + 1e-23}]]
+    set regular [lmap pair [meta::fit_offsets {scale 1.0} $search] {format %.3g [lindex $pair 0]}]
+    set between [lmap pair [meta::between_offsets {scale 1.0} $search] {format %.3g [lindex $pair 0]}]
+    list [lrange $regular end-3 end] $between
+} -result {{1e-15 1e-16 1e-17 1e-18} {3.16e-16 3.16e-17 3.16e-18}}
+
+# BUDGET
+test budget-1 {a run one time point past the budget fails with its own message, and one at it passes} -body {
+    set saved $meta::most_points
+    set meta::most_points [expr {[dict get $plain points] - 1}]
+    set past [catch {meta::measure [ideal budget_past]} message]
+    set meta::most_points [dict get $plain points]
+    set at [catch {meta::measure [ideal budget_at]}]
+    set meta::most_points $saved
+    list $past $at $message
+} -match glob -result {1 0 {the bench has used * runs and * time points, past its budget of * runs and * points}}
 
 # SMALL SIGNAL
 test small-1 {C counts the coupling twice and Gm is the transconductance less the conductance} -body {
@@ -171,23 +311,188 @@ test read-2 {an ngspice error voids the run} -body {
     list [catch {meta::read_values "r_end = 1.2e-9\nError: measure  crossing  failed\n"} message] $message
 } -result {1 {ngspice: Error: measure  crossing  failed}}
 
+# A master-only job, and the lines of a preset that held for D rising
+proc probe_job {args} {
+    return [dict merge [dict create kind delay stage master sense 1 vdd 1.2 preset {preset_q preset_first preset_second}] $args]
+}
+set held "r_preset_q = 0.01\nr_preset_first = 1.19\nr_preset_second = 0.01\nr_points = 100\n"
+
 test read-3 {a missing value fails} -body {
-    set job [dict create kind probe stage master sense 1 vdd 1.2]
-    list [catch {meta::read_transient $job "r_end = 1.2e-9\nr_q = 0.1\nr_first = 0.05\n"} message] $message
+    list [catch {meta::read_transient [probe_job] "r_end = 1.2e-9\nr_q = 0.1\nr_first = 0.05\n$held"} message] $message
 } -result {1 {no r_second in the log}}
 
 test read-4 {both storage nodes low at the end fails} -body {
-    set job [dict create kind probe stage master sense 1 vdd 1.2]
-    list [catch {meta::read_transient $job "r_end = 1e-9\nr_q = 0\nr_first = 0.05\nr_second = 0.06\n"} message] $message
+    list [catch {meta::read_transient [probe_job] "r_end = 1e-9\nr_q = 0\nr_first = 0.05\nr_second = 0.06\n$held"} message] $message
 } -result {1 {both master nodes are low at the end}}
 
 test read-5 {outcomes: first node low takes a 1, second node low keeps it, neither is open} -body {
-    set job [dict create kind probe stage master sense 1 vdd 1.2]
-    lmap pair {{0.05 1.1} {1.1 0.05} {0.6 0.6}} {
+    lmap pair {{1.1 0.05} {0.6 0.6}} {
         lassign $pair first second
-        dict get [meta::read_transient $job "r_end = 1e-9\nr_q = 0\nr_first = $first\nr_second = $second\n"] outcome
+        dict get [meta::read_transient [probe_job] "r_end = 1e-9\nr_q = 0\nr_first = $first\nr_second = $second\n$held"] outcome
     }
-} -result {new old open}
+} -result {old open}
+
+test read-7 {a node that has fallen while the other has not yet risen leaves the outcome open} -body {
+    list [dict get [meta::read_transient [probe_job] "r_end = 1e-9\nr_q = 0\nr_first = 0.39\nr_second = 0.02\n$held"] outcome] \
+        [dict get [meta::read_transient [probe_job] "r_end = 1e-9\nr_q = 0\nr_first = 1.021\nr_second = 0.02\n$held"] outcome]
+} -result {open old}
+
+test read-6 {a probe that took the new value brings its node difference from the edge on} -body {
+    set dir [file join $scratch trace_good]
+    file mkdir $dir
+    spice::write_text [file join $dir difference.txt] " 0.0 1.2 \n 1e-10 0.5 \n 2e-10 -0.1 \n 3e-10 -0.9 \n"
+    set values [meta::read_transient [probe_job kind probe dir $dir start 1.5e-10] \
+        "r_end = 3e-10\nr_q = 0\nr_first = 0.05\nr_second = 1.1\n$held"]
+    list [dict get $values outcome] [dict get $values trace]
+} -result {new {{2e-10 3e-10} {-0.1 -0.9}}}
+
+test trace-1 {a garbled node difference fails} -body {
+    set path [file join $scratch trace_garbled.txt]
+    spice::write_text $path " 0.0 1.2 \n 1e-10 0.5O \n"
+    list [catch {meta::read_trace $path 0.0} message] $message
+} -result {1 {node difference line cannot be read: ' 1e-10 0.5O '}}
+
+test trace-2 {a missing node difference fails} -body {
+    list [catch {meta::read_trace [file join $scratch none.txt] 0.0} message] $message
+} -match glob -result {1 {no node difference: *}}
+
+test trace-3 {a node difference that ends before the edge fails} -body {
+    set path [file join $scratch trace_short.txt]
+    spice::write_text $path " 0.0 1.2 \n 1e-10 0.5 \n"
+    list [catch {meta::read_trace $path 2e-10} message] $message
+} -result {1 {the node difference holds no time past 2.0000000000000001e-10 s}}
+
+# PRESET
+# Q must sit within 10 % of its old rail and each latch's nodes within 15 % of theirs
+proc preset_log {q first second} {
+    return "r_end = 1e-9\nr_q = 1.1\nr_first = 0.05\nr_second = 1.1\nr_points = 10\nr_preset_q = $q\nr_preset_first = $first\nr_preset_second = $second\nr_settled = 1.1\nr_half = 1e-10\nr_delay = 1.2e-10\nr_decided = 8e-11\n"
+}
+
+test preset-1 {Q just inside its old rail passes and just past it fails} -body {
+    list [dict get [meta::read_transient [probe_job] [preset_log 0.119 1.19 0.01]] outcome] \
+        [catch {meta::read_transient [probe_job] [preset_log 0.121 1.19 0.01]} message] $message
+} -result {new 1 {the preset did not hold: Q at 0.121 V before the edge}}
+
+test preset-2 {a master node just past 15 % of its rail fails, and just inside passes} -body {
+    list [dict get [meta::read_transient [probe_job] [preset_log 0.0 1.021 0.179]] outcome] \
+        [catch {meta::read_transient [probe_job] [preset_log 0.0 1.19 0.181]} message] $message
+} -result {new 1 {the preset did not hold: the master nodes at 1.19 and 0.181 V before the edge}}
+
+test preset-3 {for D falling the preset is the mirror: Q high, first node low} -body {
+    set job [probe_job sense 0]
+    set log "r_end = 1e-9\nr_q = 1.1\nr_first = 1.1\nr_second = 1.1\nr_points = 10\nr_preset_q = 1.19\nr_preset_first = 0.01\nr_preset_second = 1.19\n"
+    list [dict get [meta::read_transient [dict set job kind probe] $log] outcome] \
+        [catch {meta::read_transient $job [string map {"r_preset_q = 1.19" "r_preset_q = 0.01"} $log]} message] $message
+} -result {open 1 {the preset did not hold: Q at 0.01 V before the edge}}
+
+test preset-4 {a missing slave check fails when the cell has a slave} -body {
+    set job [probe_job preset {preset_q preset_first preset_second preset_slave_first preset_slave_second}]
+    list [catch {meta::read_transient $job [preset_log 0.0 1.19 0.01]} message] $message
+} -result {1 {no r_preset_slave_first in the log}}
+
+# WRITE
+test write-3 {a master that is never written fails with its own message} -body {
+    set job [probe_job kind write]
+    list [catch {meta::read_write $job "r_end = 1e-9\nr_taken = 0.02\nr_other = 0.4\n$held"} message] $message
+} -result {1 {the master was not written within 100 tau_ss of D (0.02 and 0.4 V at the end)}}
+
+test write-4 {the slower of two unequal writes sets the bracket, in both orders} -body {
+    list [meta::slower_write {write1 2e-10 write0 3e-10}] [meta::slower_write {write1 3e-10 write0 2e-10}]
+} -result {3e-10 3e-10}
+
+# SECANT
+# Node differences linear in time, on either side of zero
+proc trace {times slope offset} {
+    list $times [lmap time $times {expr {$offset + $slope * $time}}]
+}
+
+test secant-1 {the last round's two runs give the zero of their line at the latest time both are small} -body {
+    set search [meta::search master 1 -2.0 1.0]
+    dict set search last_round [list [list -1.5 [list {0.0 1.0 2.0} {-0.01 -0.02 -0.4}]] [list -1.4 [list {0.0 1.0 2.0} {-0.005 -0.01 -0.2}]]]
+    format %.6f [meta::secant $search 0.05]
+} -result -1.300000
+
+test secant-2 {without a last round the bracket ends give the zero, with a limit ten times wider} -body {
+    set search [meta::search master 1 -2.0 1.0]
+    dict set search low_trace [list {0.0 1.0} {-0.3 -0.6}]
+    dict set search high_trace [list {0.0 1.0} {0.2 0.9}]
+    format %.6f [meta::secant $search 0.05]
+} -result -0.200000
+
+test secant-5 {a last round whose zero lies outside the bracket falls back to the ends} -body {
+    set search [meta::search master 1 -2.0 1.0]
+    dict set search last_round [list [list -1.5 [list {0.0} {0.02}]] [list -1.4 [list {0.0} {0.021}]]]
+    dict set search low_trace [list {0.0} {-0.3}]
+    dict set search high_trace [list {0.0} {0.2}]
+    format %.6f [meta::secant $search 0.05]
+} -result -0.200000
+
+test secant-6 {a line of the wrong sense, or runs past the limit, give no estimate} -body {
+    set search [meta::search master 1 -2.0 1.0]
+    dict set search low_trace [list {0.0 1.0} {0.3 0.4}]
+    dict set search high_trace [list {0.0 1.0} {-0.2 -0.3}]
+    set wrong [meta::secant $search 0.05]
+    dict set search low_trace [list {0.0 1.0} {-0.6 -0.9}]
+    dict set search high_trace [list {0.0 1.0} {0.7 1.0}]
+    set past [meta::secant $search 0.05]
+    dict set search sense 0
+    dict set search low_trace [list {0.0 1.0} {0.3 0.4}]
+    dict set search high_trace [list {0.0 1.0} {-0.2 -0.3}]
+    list $wrong $past [format %.6f [meta::secant $search 0.05]]
+} -result {{} {} -0.285714}
+
+test secant-3 {two runs a gap apart around the estimate, or an even split without one} -body {
+    set search [meta::search master 1 -2.0 1.0]
+    dict set search low_trace [list {0.0} {-0.1}]
+    dict set search high_trace [list {0.0} {0.2}]
+    set secant [meta::proposals $search 1e-6 0.05]
+    set split [meta::proposals [meta::search master 1 -2.0 1.0] 1e-6 0.05]
+    list [dict get $secant mode] [lmap offset [dict get $secant offsets] {format %.4f $offset}] \
+        [dict get $split mode] [dict get $split offsets]
+} -result {secant {-1.0015 -0.9985} split {-1.0 0.0}}
+
+test secant-4 {runs either side clear the misses, runs on one side count one, and a split restarts the secant} -body {
+    set search [meta::search master 1 0.0 1e-3]
+    dict set search misses 2
+    set either [meta::adapt $search {mode secant gap 1e-3 estimate 5e-4}]
+    dict set search high 1.0
+    set one [meta::adapt $search {mode secant gap 1e-3 estimate 5e-4}]
+    set split [meta::adapt $one {mode split gap 1.0 offsets {0.25 0.5}}]
+    list [dict get $either misses] [dict get $either estimate] [dict get $one misses] [dict get $one secant_rounds] \
+        [dict get $split misses] [dict get $split estimate]
+} -result {0 5e-4 3 1 0 {}}
+
+test secant-8 {later gaps are a tenth of the estimate's last move, and never under half the final width} -body {
+    set search [meta::search master 1 -2.0 1.0]
+    dict set search last_round [list [list -1.5 [list {0.0 1.0 2.0} {-0.01 -0.02 -0.4}]] [list -1.4 [list {0.0 1.0 2.0} {-0.005 -0.01 -0.2}]]]
+    dict set search estimate -0.9
+    set wide [meta::proposals $search 1e-6 0.05]
+    dict set search estimate [expr {-1.3 - 1e-9}]
+    set narrow [meta::proposals $search 1e-6 0.05]
+    list [format %.4f [dict get $wide gap]] [lmap offset [dict get $wide offsets] {format %.4f $offset}] \
+        [format %.3g [dict get $narrow gap]]
+} -result {0.0400 {-1.3200 -1.2800} 5e-07}
+
+test secant-9 {after three secant rounds in a row on one side the bracket is split evenly} -body {
+    set search [meta::search master 1 -2.0 1.0]
+    dict set search last_round [list [list -1.5 [list {0.0 1.0 2.0} {-0.01 -0.02 -0.4}]] [list -1.4 [list {0.0 1.0 2.0} {-0.005 -0.01 -0.2}]]]
+    dict set search misses 2
+    set two [dict get [meta::proposals $search 1e-6 0.05] mode]
+    dict set search misses 3
+    list $two [meta::proposals $search 1e-6 0.05]
+} -result {secant {mode split gap 3.0 offsets {-1.0 0.0}}}
+
+test secant-7 {samples before a run's last change of sign are not used} -body {
+    set search [meta::search master 1 -2.0 1.0]
+    dict set search last_round [list [list -1.5 [list {0.0 1.0 2.0} {0.01 0.02 -0.5}]] [list -1.4 [list {0.0 1.0 2.0} {0.01 0.03 -0.4}]]]
+    list [meta::secant $search 0.05] [meta::last_crossing [list {0.0 1.0 2.0 3.0} {0.1 -0.1 -0.2 0.3}]] \
+        [meta::last_crossing [list {0.0 1.0} {0.1 0.2}]]
+} -result {{} 3.0 0.0}
+
+test trace-4 {a trace is interpolated inside its times and empty outside} -body {
+    set trace [list {1.0 2.0 4.0} {0.0 1.0 -1.0}]
+    list [meta::trace_at $trace 1.5] [meta::trace_at $trace 3.0] [meta::trace_at $trace 4.0] [meta::trace_at $trace 0.5] [meta::trace_at $trace 5.0]
+} -result {0.5 0.0 -1.0 {} {}}
 
 test settings-1 {a missing netlist fails} -body {
     list [catch {meta::settings [list -header [file join $cases header.spice] -netlist [file join $cases none.sp] \
@@ -207,8 +512,9 @@ test settings-4 {a garbled temperature fails} -body {
 test settings-5 {a given temperature follows the header in every deck} -body {
     set settings [meta::settings [list -header [file join $cases header.spice] -netlist [file join $cases ideal_latch.sp] \
         -dir $scratch -vdd 1.2 -temp 125 -cell ideal_latch -inverter "" -slave ""]]
-    dict set settings nominal 0.0
-    lrange [split [meta::transient_deck $settings probe master 1 0.0 1e-9] \n] 1 3
+    set settings [dict merge $settings {nominal 0.0 ramp 31e-12 clock_ramp 31e-12 step 1e-12 edge 1e-10}]
+    set job [meta::job $settings deck probe stage master sense 1 offset 0.0 window 1e-9]
+    lrange [split [meta::transient_deck $settings $job] \n] 1 3
 } -match glob -result {{.include *header.spice} {.include *ideal_latch.sp} {.temp 125}}
 
 test settings-3 {a cell without a CK pin fails} -body {
@@ -238,12 +544,11 @@ proc extracted {cell} {
 test ckq-1 {CK-to-Q of ep_jamb_dff in this bench meets the committed typical Liberty within 5 %} -body {
     set settings [meta::settings [list -header [typical_header] -netlist [extracted ep_jamb_dff] \
         -dir [file join $scratch ckq] -vdd 1.2 -inverter "" -jobs 2]]
-    dict set settings nominal 0.0
-    set values [meta::run_jobs $settings [meta::nominal_jobs $settings]]
+    set values [meta::operating_point $settings]
 
     set ours [liberty::parse [spice::read_text [file join $tests .. lib epochsync_typ_1p20V_25C.lib]]]
     set timing [liberty::timing [liberty::cell $ours ep_jamb_dff] Q CK]
-    set slew [expr {0.6 * $meta::ramp * 1e9}]
+    set slew [expr {0.6 * [dict get $values ramp] * 1e9}]
     set load [expr {$meta::load * 1e12}]
     set rise [expr {[liberty::interpolate [liberty::table $timing cell_rise] $slew $load] * 1e-9}]
     set fall [expr {[liberty::interpolate [liberty::table $timing cell_fall] $slew $load] * 1e-9}]

@@ -9,7 +9,7 @@ Cells sit on a guard-ringed row of our own, 5.04 um tall on a 0.48 um site (doc/
 | Command | What it does |
 |---|---|
 | `make` | builds the library: Magic layouts in build/mag, LEF in build/lef, extracted netlists in build/extracted, Liberty at both corners in build/lib, Verilog in build/verilog, and the routed block cdc_handshake in build/block |
-| `make test` | builds, runs the block's testbench, the hardening rules on the cells and on the block, and the unit tests, then `signoff run signoff/epochsync.toml` on what was built, and prints signoff/pending |
+| `make test` | builds, runs the block's testbench, the hardening rules on the cells and on the block, and the unit tests, then `signoff run signoff/epochsync.toml` on what was built, and prints signoff/pending. Each step prints its wall time and its CPU time, the user and system time of every process it waited for |
 
 Other targets: `make extract` writes the netlists with `signoff extract` (and that of the kit's sg13g2_inv_1, for a test), `make lib` characterises them, `make verilog` writes the models from the committed lib/, `make views` copies the built LEF, Liberty and Verilog over the committed ones, and `make hardening` runs our hardening rules alone and writes the storage-node spacing report build/hardening/spacing.tsv. `make block` synthesises, places and routes cdc_handshake and writes its GDS, `make block-sim` runs its testbench on the RTL and on the routed netlist, and `make hardening-block` checks that the outer ring strips of every row of the routed block are unbroken (HR.5). doc/characterisation.md describes the characteriser, and doc/cdc_handshake.md the block.
 
@@ -32,7 +32,7 @@ Liberty is in lib/ at the two corners of the specification, typ_1p20V_25C (tt, 1
 
 ep_jamb_dff is the baseline flip-flop and synchroniser. Its Liberty has an ff group on the rising CK with setup and hold tables, and its Verilog model checks them with $setuphold. doc/ep_jamb_dff.md describes the circuit, the sizing and the layout, and bench/sizing/jamb.tcl sizes it on the schematic.
 
-Its metastability time constant is measured by bench/meta.tcl, which signoff runs as the bench meta_jamb on the extracted cell: tau is 34.1 ps at typ and 63.6 ps at slow, within the row of 65 ps (doc/meta.md). tools/mtbf.tcl turns tau, t_a and the clocking into a failure probability and an MTBF, for example `tclsh tools/mtbf.tcl -ta 57.3e-12 -fclock 100e6 -tau 34.11e-12 -flops 2 -overhead 0.35e-9`.
+Its metastability time constant is measured by bench/meta.tcl, which signoff runs as the bench meta_jamb on the extracted cell: tau is 34.2 ps at typ and 63.7 ps at slow, within the row of 65 ps (doc/meta.md). The bench sets every time of its stimulus from the operating point, so it also runs at 0.6 V (`signoff sim signoff/epochsync.toml meta_jamb --at vdd=0.6 --at temp=27,-25`), and it keeps each condition within a budget of runs and time points. tools/mtbf.tcl turns tau, t_a and the clocking into a failure probability and an MTBF, for example `tclsh tools/mtbf.tcl -ta 55.1e-12 -fclock 100e6 -tau 34.18e-12 -flops 2 -overhead 0.35e-9`.
 
 cdc_handshake, a four-phase handshake between two clock domains, is synthesised by Yosys, placed and routed by OpenROAD on these four cells, and written to GDS by Magic. signoff's routed check runs the kit's DRC and LVS on it. It has no clock tree yet, because the library has no buffer. ep_rsync_dff and the remaining logic, tie and fill cells follow in later steps.
 

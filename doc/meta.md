@@ -4,29 +4,50 @@ bench/meta.tcl measures how fast a flip-flop leaves its balance point. signoff r
 
 ## Stimulus
 
-A known value is clocked in first, at a rising CK edge 1 ns before the one that is timed. tau1 is measured with Q low and D rising, tau0 with Q high and D falling, so on the fitted side Q always switches (DR-6). The offset d is the time from CK at half the swing to D at half the swing, and the balance point d0 is the offset at which the master no longer takes the new value.
+tau1 is measured with Q low and D rising, tau0 with Q high and D falling, so on the fitted side Q always switches (DR-6). The offset d is the time from CK at half the swing to D at half the swing, and the balance point d0 is the offset at which the master no longer takes the new value.
+
+Every time in the stimulus follows the operating point of the condition, never a fixed number of picoseconds (R4-2). The bench first finds the held point and tau_ss, then FO4, and sets the time step and the ramps from them. It then measures the master's write and the nominal CK-to-Q, and places the edge, the first bracket and the windows from those.
 
 | Item | Value |
 |---|---|
-| CK | PWL ramp of 31 ps (18.6 ps from 20 to 80 %, the least slew of the kit's tables) |
-| D | B-source, a cubic step over the same 31 ps |
+| Start | master, slave and Q preset to the old value by .ic at time 0, with CK low and D at the old level |
+| Preset check | at one D ramp, before CK or D moves, Q within 10 % of its old rail and each latch within 15 % of its rails, in every run |
+| Time step | fixed at tau_ss / 50 |
+| Finer step | FO4 / 8, forced around each CK edge where it is smaller than tau_ss / 50 |
+| D ramp | B-source, a cubic step over ten steps, at least 31 ps (18.6 ps from 20 to 80 %, the least slew of the kit's tables) |
+| CK ramp | PWL over ten of the finer steps, at least 31 ps |
+| Write | CK held low, D moved once; the time from D at half the swing until the taken node is under 15 % of VDD and the other over 85 % |
+| Nominal CK-to-Q | D three write times and a ramp before CK |
+| Edge | 2.5 D ramps plus the slower write plus a D ramp after time 0 |
+| First bracket | from a write time and a D ramp before CK to half the CK-to-Q after it |
+| Window | CK-to-Q plus 40 tau_ss past the edge, doubled at most twice |
 | Load on Q | 2 fF |
-| Options | gear, reltol 1e-6, abstol 1e-15, vntol 1e-9, trtol 1e7 |
-| Time step | fixed, tau_ss / 50, at most 3.1 ps (1.06 ps at typ, 1.98 ps at slow) |
-| Window | 40 tau_ss past the edge, doubled at most twice |
+| Options | gear, reltol 1e-6, abstol 1e-15, vntol 1e-12, trtol 1e7 |
 
-## Bisection
+The preset replaces the clocked-in known value of the first version. At ss, 0.6 V, -25 C a CK pulse of 0.4 ns left the slave of ep_jamb_dff at its balance, and a D edge 400 ps before CK did not write the master, so nothing could be measured there. With the preset and the measured write, each run starts a few write times before the edge at every condition.
 
-Each round tries evenly spaced offsets inside every open bracket, as many as there are workers, starting from 400 ps either side of the edge. The search ends when the bracket is 1e-20 s wide, 100 times below the smallest fitted offset of 1e-18 s, so where d0 lies inside it moves the fit by under 1 % (DR-7). Every time reaches ngspice with 17 significant digits. A run is stopped as soon as its outcome is decided, which is when one master node falls below 15 % of VDD, read from half the nominal CK-to-Q after the edge on. A bracket whose ends were never both seen is an error, and so is a run that has not decided when its longest window ends.
+The write is complete only when both nodes have moved. At 0.6 V the taken node falls long before the other rises, and a first version that stopped at the taken node alone read outcomes before the latch had decided. The same rule decides every transient: a latch has taken a value when one node is under 15 % of VDD and the other over 85 %.
+
+Where tau_ss is far above the gate delays, a step of tau_ss / 50 no longer resolves the cell's own edges. At ss, 0.6 V, -25 C tau_ss is about 100 FO4, and with the step at two FO4 the outcome stopped following the offset some picoseconds from the balance point, which lay 31 ns away from the one that a separate bisection with the step fixed at 0.3 ns found. The bench therefore measures FO4 before anything else and, where FO4 / 8 is the smaller, puts a breakpoint every two FO4 / 8 from just before each CK ramp to 16 FO4 after it, through a PWL source that drives nothing. ngspice starts again from a tenth of the interval after each breakpoint, so no step there exceeds FO4 / 8. The breakpoints follow the edges only, never D, so every run of a search takes the same steps. At typ and slow, tau_ss / 50 is the smaller and the decks are unchanged.
+
+## Balance point
+
+Each search runs two offsets a round, whatever the number of workers, so the figures do not depend on the machine. A run stops as soon as its latch has decided, read from half the nominal CK-to-Q after the edge on.
+
+Near the balance point the node difference of the latch at a fixed time after the edge is linear in d - d0, and the later that time, the closer its zero lies to d0. Each probe writes that difference from the edge on. The two runs of the last round give a line at the latest time at which both still lie within 5 % of VDD and past their last change of sign (the clock drives the difference through zero on its way, and only the growth after that is the latch's own). Its zero is the estimate, and the next two runs are placed either side of it. The first time they are 1e-3 of the bracket apart, and after that a tenth of the estimate's last move apart, which shrinks with its error. Where the last round gives no line, the ends of the bracket are tried with a limit ten times wider. Without an estimate, or after three rounds whose runs fell on one side, the round splits the bracket in three.
+
+The search ends when the bracket is 1e-20 s wide at the least ramp, 100 times below the smallest fitted offset, so where d0 lies inside it moves the fit by under 1 % (DR-7). Every time reaches ngspice with 17 significant digits. A bracket whose ends were never both seen, and a search in which a new value was taken past an old one, are errors, and that search is reported as not measured.
 
 Two effects of the simulator had to be removed before offsets below 1e-14 s meant anything.
 
-- With ngspice's own step control, the step sequence changes from one offset to the next, and with it the balance point, by about 1e-15 s. Bisections reported outcomes out of order at a bracket of 2e-15 s, and delays went flat below offsets of 1e-14 s. The step is therefore held at its largest value (trtol lifts the error control) and D is a smooth function of time with no breakpoints, so every run of a search takes the same steps. With both in place a scan at 1e-18 s spacing around d0 was in order, and every search of the runs below ended with none out of order.
+- With ngspice's own step control, the step sequence changes from one offset to the next, and with it the balance point, by about 1e-15 s. The step is therefore held at its largest value (trtol lifts the error control) and D is a smooth function of time with no breakpoints, so every run of a search takes the same steps.
 - A stop condition on time puts a breakpoint where it starts. A probe and a delay run at the same offset must therefore share their stop conditions up to the outcome, or they see different balance points. The delay run goes on to Q after the outcome with `delete all`, a new condition on Q and `resume`.
+
+A third appeared at 0.6 V. With vntol at 1e-9 V the deepest points of tau1 at tt, 0.6 V, 27 C stopped growing, because the pair then starts only some 1e-9 V apart, and the fit gave 4.24 ns with a residual of 1.3 ns. With 1e-12 V it gives 4.74 ns with a residual of 6 ps.
 
 ## Fit
 
-Eight offsets a decade apart, from 1e-11 s to 1e-18 s before d0 (measured from the middle of the final bracket), are run on each side. The delay is taken from CK at half the swing to Q at 90 % of its swing on a rise and 10 % on a fall. Half the swing does not serve, because on the D-falling side Q of ep_jamb_dff reaches half the swing some 100 ps before the master's new-side node falls to 15 % of VDD at the deepest offset (see Findings). Delay is fitted by least squares on ln(d0 - d) over the deep part, the points at least three tau past the nominal delay at the same level, and the set is found again from each fit until it stays the same. The bench prints the fitted range, the residual, the final bracket and the count of outcomes out of order.
+Eight offsets a decade apart, from 1e-11 s to 1e-18 s before d0 at the least ramp and scaled with the D ramp, are run on each side (measured from the middle of the final bracket). The delay is taken from CK at half the swing to Q at 90 % of its swing on a rise and 10 % on a fall. Half the swing does not serve, because on the D-falling side Q of ep_jamb_dff reaches half the swing some 100 ps before the master's new-side node falls to 15 % of VDD at the deepest offset (see Findings). Delay is fitted by least squares on ln(d0 - d) over the deep part, the points at least three tau past the nominal delay at the same level, and the set is found again from each fit until it stays the same. The bench prints the fitted range, the residual, the final bracket and the count of outcomes out of order.
 
 t_a of one side is the offset at which the fitted line meets the nominal delay, exp((c - t_nominal) / tau). For a D edge near its balance point the window has two sides, the one where the master takes the new value and the one where it falls back. The second resolves as the master does on the other edge's fitted side, so ta_ps is the sum of the two sides' values. This is an estimate for the MTBF tool and is not a row of the specification.
 
@@ -46,49 +67,60 @@ The matrix holds every device capacitance (intrinsic, overlap and junction) and 
 
 ## Slave
 
-For tau_slave, CK falls again one nominal CK-to-Q after the edge, while the master is still near balance, and the outcome is read from the slave nodes SA and SB instead of A and B. Its balance point is bisected and its delays fitted in the same way, timed from CK falling, with the nominal CK-to-Q of Q rising as the reference for the deep part. Only Q resolving to 1 is measured. No row limits this figure yet (R2-1).
+For tau_slave, CK falls again one nominal CK-to-Q after the edge (at least two CK ramps), while the master is still near balance, and the outcome is read from the slave nodes SA and SB instead of A and B. Its balance point is searched and its delays fitted in the same way, timed from CK falling. Only Q resolving to 1 is measured.
+
+The deep part of the slave is counted from its own delay after CK falls, the least of its delays, which is found at the largest offsets (R4-3). Points at which Q moved before CK fell belong to the master's curve and are left out, and the bench prints how many. Counting from the CK-to-Q of the rising edge, as the first version did, a slave faster than about (CK-to-Q - t_out) / 6 left fewer than four deep points at 0.6 V.
 
 ## FO4
 
-A chain of the extracted ep_inv_x1 in which each stage drives four copies is driven by a 30 ps ramp. The third stage is timed from input to output at half the swing, and FO4 is the mean of its rise and fall. tau_fo4 is tau over FO4, printed beside the published ratio of about 1 to 3 for comparison only.
+A chain of the extracted ep_inv_x1 in which each stage drives four copies is driven by a ramp of 30 ps, scaled with the D ramp. The third stage is timed from input to output at half the swing, and FO4 is the mean of its rise and fall. The two input edges are at least 1 ns and 20 tau_ss apart. tau_fo4 is tau over FO4, printed beside the published ratio of about 1 to 3 for comparison only.
 
 ## Checks
 
-tests/meta.test runs the bench's procedures on an ideal latch (tests/cases/meta/ideal_latch.sp: two VCCS, nodes of 10 fF, a coupling of 2 fF, gm 200 uS and R 50 kohm, so tau = (C + 2 Cc) / (gm - 1/R) = 77.78 ps) and on kit cells.
+tests/meta.test runs the bench's procedures on ideal latches and on kit cells. The ideal latch (tests/cases/meta/ideal_latch.sp) is two VCCS with nodes of 10 fF, a coupling of 2 fF, gm 200 uS and R 50 kohm, so tau = (C + 2 Cc) / (gm - 1/R) = 77.78 ps. Its variants scale the capacitors, slow the write or add a slave pair. The figures in the table are from `tclsh tests/meta.test` on the committed tree.
 
 | Test | What it holds |
 |---|---|
-| latch-1, latch-2 | tau1 and tau0 within 5 % of the hand value (77.38 ps each in our runs) |
+| latch-1, latch-2 | tau1 and tau0 within 5 % of the hand value (77.75 ps each) |
 | latch-3 | at least four deep points, final bracket 100 times under the smallest offset |
 | latch-4, latch-5 | the same within 5 % with d0 on a probe of the first round, so on an edge of every later bracket |
 | latch-6, small-1, small-2 | tau_ss, C1, Gm1 and the coupling against the hand values within 1 %; a point that does not regenerate fails |
 | latch-7 | a latch whose Q stage is 300 tau slow fails with "did not resolve within" |
+| huge-1 to huge-3 | the latch with 4757 times the capacitance, tau 370 ns, within 5 % (369.90 ns) in no more than 1.2 times the runs and time points of the 78 ps latch (50 runs and 21,822 points against 46 and 20,430), with a step of tau_ss / 50 and ramps of ten steps |
+| write-1, write-2 | at 0.6 V, a latch whose write takes 1.12 ns, longer than the first version's 1 ns period, within 5 % (777.5 ps against 777.8 ps), with the first bracket a write time and a ramp before the edge |
+| slave-1 to slave-4 | an ideal flip-flop whose slave has a fifth of the master's tau (15.56 ps) fitted within 5 % (15.49 ps) on four points, the reference taken from the slave's own delays in both orders, and a slave whose Q always moved before CK fell |
+| step-1 to step-3 | the step as the lesser of tau_ss / 50 and FO4 / 8 in both orders, the breakpoints around each CK edge, and a condition one step past the per-run limit, which fails |
+| preset-1 to preset-4 | Q and each latch just inside and just past their limits at the check, the mirror for D falling, a missing slave check |
+| secant-1 to secant-9, trace-1 to trace-4, search-1, search-2 | the secant from the last round and from the ends, a line of the wrong sense, samples before the last change of sign, the gap rules, garbled, missing and short node differences, a search out of order, fits that fail reported as not measured |
+| budget-1 | a run one time point past the budget fails with its own message, and one at it passes |
 | fit-1 to fit-5, pair-1, narrow-1 to 4 | the fit, the deep set just either side of three tau, t_a, the mismatch of unequal taus in both orders, the bracket logic |
-| read-1 to read-5, settings-1 to 5 | garbled and missing ngspice output, a missing netlist, a garbled supply or temperature, a cell without CK, the temperature in the decks |
-| ckq-1 | CK-to-Q of the extracted ep_jamb_dff in this bench against the committed typical Liberty at 18.6 ps and 2 fF: 181.1 and 202.1 ps against 179.9 and 200.5 ps |
+| read-1 to read-7, write-3, write-4, settings-1 to 5 | garbled and missing ngspice output, an undecided latch, a master that is never written, the slower of two writes in both orders, a missing netlist, a garbled supply or temperature, a cell without CK, the temperature in the decks |
+| ckq-1 | CK-to-Q of the extracted ep_jamb_dff in this bench against the committed typical Liberty at 18.6 ps and 2 fF: 186.4 and 205.3 ps against 185.2 and 203.8 ps |
 | fo4-1 | FO4 of the kit's sg13g2_inv_1, extracted by `make extract`, against the kit's typical Liberty at the timed stage's input slews and four A pins: 66.2 ps against 66.6 ps, within 30 % |
 
 ## Results
 
-From `signoff run signoff/epochsync.toml` on 2026-12-20, on the tree of the commit that redraws ep_jamb_dff with short storage nodes and extracts the library with resistance (build/signoff/epochsync/spec/meta_jamb). Both corners ran at once on 8 cores.
+### Corner supplies
 
-| Figure | typ_1p20V_25C | slow_1p08V_125C | Row |
-|---|---|---|---|
-| tau (greater of tau1 and tau0) | 34.11 ps | 63.61 ps | at most 65 ps: passes |
-| tau1 | 34.11 ps | 63.61 ps | |
-| tau0 | 32.40 ps | 60.69 ps | |
-| tau mismatch | 5.14 % | 4.70 % | at most 10 %: passes |
-| tau1 and tau0 on the master nodes | 35.11 and 35.10 ps | 65.00 and 64.98 ps | |
-| tau_ss | 37.29 ps | 68.04 ps | |
-| tau / tau_ss | 0.915 | 0.935 | 0.5 to 2.0: passes |
-| t_a (tau1 side plus tau0 side) | 57.3 ps (42.3 + 15.0) | 73.9 ps (51.3 + 22.6) | |
-| CK-to-Q rise and fall | 186.4 and 204.8 ps | 309.8 and 324.8 ps | |
-| CK-to-Q mismatch | 9.40 % | 4.74 % | at most 15 %: passes |
-| tau_slave (on Q, and on SA and SB) | 100.9 and 100.6 ps | 198.9 and 198.4 ps | none yet |
-| FO4 | 79.9 ps | 126.4 ps | |
-| tau / FO4 | 0.427 | 0.503 | stretch, printed only |
-| fit residual tau1, tau0, slave | 1.2, 0.1, 2.3 ps | 1.7, 0.1, 2.6 ps | |
-| bench wall time | 448 s | 401 s | |
+From `signoff run signoff/epochsync.toml` in `make test` on 2026-12-20, on the tree of the commit that brings this bench down to 0.6 V (build/signoff/epochsync/spec/meta_jamb), except that the budget of time points was then 150,000. No condition below reached it, and the budget changes no figure. Both corners ran at once on 8 cores. The first version's figures are from the same command on the tree of the commit that redraws ep_jamb_dff with short storage nodes.
+
+| Figure | typ_1p20V_25C | first version | slow_1p08V_125C | first version | Row |
+|---|---|---|---|---|---|
+| tau (greater of tau1 and tau0) | 34.18 ps | 34.11 ps | 63.69 ps | 63.61 ps | at most 65 ps: passes |
+| tau1 | 34.18 ps | 34.11 ps | 63.69 ps | 63.61 ps | |
+| tau0 | 32.39 ps | 32.40 ps | 60.68 ps | 60.69 ps | |
+| tau mismatch | 5.38 % | 5.14 % | 4.85 % | 4.70 % | at most 10 %: passes |
+| tau1 and tau0 on the master nodes | 35.09 and 35.09 ps | 35.11 and 35.10 ps | 64.97 and 64.97 ps | 65.00 and 64.98 ps | |
+| tau_ss | 37.29 ps | 37.29 ps | 68.04 ps | 68.04 ps | |
+| tau / tau_ss | 0.917 | 0.915 | 0.936 | 0.935 | 0.5 to 2.0: passes |
+| t_a (tau1 side plus tau0 side) | 55.1 ps (40.1 + 15.0) | 57.3 ps | 72.1 ps (49.7 + 22.4) | 73.9 ps | |
+| CK-to-Q rise and fall | 186.4 and 205.3 ps | 186.4 and 204.8 ps | 310.0 and 325.7 ps | 309.8 and 324.8 ps | |
+| CK-to-Q mismatch | 9.64 % | 9.40 % | 4.94 % | 4.74 % | at most 15 %: passes |
+| tau_slave (on Q, and on SA and SB) | 100.8 and 100.6 ps | 100.9 and 100.6 ps | 198.9 and 198.5 ps | 198.9 and 198.4 ps | none for this cell |
+| FO4 | 79.9 ps | 79.9 ps | 126.4 ps | 126.4 ps | |
+| tau / FO4 | 0.428 | 0.427 | 0.504 | 0.503 | stretch, printed only |
+
+tau moved by 0.21 % at typ and 0.13 % at slow. CK-to-Q of the falling edge grew by 0.5 ps and 0.9 ps. D now settles three write times before the edge instead of 400 ps, and master and slave start from a preset rather than a clocked-in value, and we did not run the two changes apart. t_a, an estimate that is not a row, fell by 4 % and 2 %.
 
 Capacitance of the storage nodes at the held point (A and B at 0.562 V at typ, 0.507 V at slow):
 
@@ -101,18 +133,58 @@ Each total counts the A to B coupling twice. The coupling itself is 4.49 fF at t
 
 The first layout of ep_jamb_dff, measured the same way on capacitance-only netlists, gave tau of 50.7 ps at typ and 96.2 ps at slow, a tau mismatch of 18 and 19 %, and 10.1 and 6.6 fF of wiring on A and B (R3-1 of the design review; the design note for ep_jamb_dff, section Sizing, gives the steps between).
 
+### 0.6 V
+
+From `signoff sim signoff/epochsync.toml meta_jamb --at vdd=0.6 --at temp=27,-25` on the same tree and budget, at the tt and ss corners of the kit. These are the first points of the supply sweep of A Robust Synchronizer (Table 1) that the study will make. ep_jamb_dff has no row at 0.6 V, so nothing is gated on them.
+
+| Figure | tt, 27 C | tt, -25 C | ss, 27 C | ss, -25 C |
+|---|---|---|---|---|
+| tau1 / tau0 | 4.744 / 4.731 ns | 21.93 / 21.94 ns | 43.17 / 43.17 ns | not measured |
+| tau mismatch | 0.27 % | 0.06 % | 0.00 % | |
+| tau_ss | 4.788 ns | 22.10 ns | 43.75 ns | 331.6 ns |
+| tau / tau_ss | 0.991 | 0.993 | 0.987 | |
+| tau1 and tau0 on the master nodes | 4.752 and 4.754 ns | 21.95 and 21.96 ns | 43.20 and 43.23 ns | 321 ns for tau1, on 4 points with 1.7 ns of residual |
+| t_a (tau1 side plus tau0 side) | 53.4 ps | 29.0 ps | 49.8 ps | |
+| CK-to-Q rise and fall | 2.946 and 2.750 ns | 4.314 and 3.970 ns | 7.659 and 7.012 ns | 12.67 and 11.72 ns |
+| CK-to-Q mismatch | 6.91 % | 8.31 % | 8.82 % | 7.80 % |
+| tau_slave (on Q) | 14.96 ns, 4 points | 70.12 ns, 5 of 11 points | 154.7 ns, 5 of 11 points | not measured |
+| FO4 | 0.887 ns | 1.221 ns | 2.009 ns | 3.205 ns |
+| tau / FO4 | 5.35 | 17.97 | 21.49 | about 100 from tau_ss |
+| write, D rising / falling | 11.35 / 11.54 ns | 62.0 / 62.6 ns | 75.1 / 75.9 ns | 551 / 571 ns |
+| time step / finer step around CK | 95.8 / 95.8 ps | 442 / 153 ps | 875 / 251 ps | 6633 / 401 ps |
+| fit residual tau1, tau0, slave | 9.3, 1.3, 166 ps | 37, 18, 317 ps | 51, 37, 240 ps | |
+
+At tt, -25 C and at ss, 27 C the slave had three deep points on the eight offsets, and the three half-decade offsets between the four smallest gave it five. At ss, -25 C the bench exits with "tau0, slave not measured". The tau0 search ended on a bracket that a delay run 2.1 ns before it contradicted, so the outcome no longer follows the offset there, and the slave kept two deep points. tau / FO4 is about 100 at this condition, and the finer step around the CK edges did not restore the order that a step of 0.3 ns everywhere gave in a separate bisection. That bisection took about 10,000 steps a run near the balance point, so a condition of some hundred runs would need about seven times the budget of time points. We have not found why the finer step around CK alone does not serve. The row of the sweep at ss, -25 C stays open with the study (signoff/pending).
+
+## Cost
+
+The budget of one condition is counted in runs and time points, so that it holds on any machine: at most 250 ngspice runs and 160,000 time points, and no run longer than 6,000 steps from time 0 to the end of its window. A condition past any of them stops with its own message. The bench prints runs, time_points and cpu_s, the user and system time of the bench and of every ngspice run it waited for, and wall_s.
+
+| Condition | First version | This version | Command |
+|---|---|---|---|
+| typ_1p20V_25C | 167 runs, 1169 CPU-s | 98 runs, 146,916 points, 448 CPU-s | first version: `signoff sim signoff/epochsync.toml meta_jamb --corner typ_1p20V_25C`, this version: `make test` |
+| slow_1p08V_125C | not timed alone | 103 runs, 136,573 points, 425 CPU-s | `make test` |
+| tt, 0.6 V, 27 C | could not be measured | 120 runs, 85,518 points, 251 CPU-s | the 0.6 V command above |
+| tt, 0.6 V, -25 C | could not be measured | 119 runs, 120,623 points, 336 CPU-s | the same |
+| ss, 0.6 V, 27 C | could not be measured | 143 runs, 145,362 points, 406 CPU-s | the same |
+| ss, 0.6 V, -25 C | could not be measured | 182 runs, 117,686 points, 367 CPU-s, not all measured | the same |
+
+Every condition stayed within the plan's 10 CPU-minutes. The first version's 1169 CPU-s at typ were measured while the characteriser ran beside it. On these runs a time point of the extracted ep_jamb_dff cost 2.8 to 3.1 ms of CPU, so the point budget is about 7.5 to 8.3 CPU-minutes. At typ the bench used 92 % of it. The balance searches take most of the points, and among them the slave's, whose runs last three times the master's and whose secant estimate converges slowest. At ss, 0.6 V, 27 C it used 13 secant rounds in 28, and at typ 6 in 14.
+
 ## Findings
 
-- tau at the slow corner is 63.6 ps against the 65 ps row, a margin of 2 %. Wiring is a quarter of each node's capacitance. The pair's p devices could not grow past 1.5 um without losing the write at 0.6 V (bench/sizing/jamb_results.md).
+- tau at the slow corner is 63.7 ps against the 65 ps row, a margin of 2 %. Wiring is a quarter of each node's capacitance. The pair's p devices could not grow past 1.5 um without losing the write at 0.6 V (bench/sizing/jamb_results.md).
 - On Q, tau0 comes out 5 % under tau1 at both corners, while the master nodes agree within 0.1 %. With the first slave the gap was 18 to 19 %: while the master sits at balance with CK high, the slave's pull-up and pull-down on SA are both partly on and SA drifts, so Q moves before the master resolves and the Q curve flattens on one side. Narrower p inputs and wider n stacks in the slave put its input threshold nearer the pair's metastable level and cut that drift.
 - The slave's own tau is 3 times the master's at both corners. With tools/mtbf.tcl this matters only when CK falls before the master resolves, but it is the figure to use for the low phase.
 - tau / FO4 is 0.43 and 0.50, above the published ratio of about 1 to 3 for a jamb latch.
+- At 0.6 V tau / FO4 is 5.3 at tt, 27 C, 18 at tt, -25 C and 21 at ss, 27 C. The pair's metastable point sits near 0.3 V, close to or under the threshold of its devices, while the gates that switch rail to rail see the whole 0.6 V, so tau grows far faster than FO4. This is the case that the boosted loads of ep_rsync_dff are for.
+- At 0.6 V the slave's tau is 3.2 to 3.6 times the master's, as at the corner supplies.
 
 ## MTBF tool
 
 tools/mtbf.tcl computes P_sf = t_a f_clock exp(-T_w / tau) and MTBF = 1 / (f_data P_sf). For a chain of n flops, T_w = (n - 1)(T_clock - t_setup - t_cq), plus a slack after the last flop only when it is given (R2-2). With a slave tau, each interval resolves with the master's tau over the high phase (duty times the period) and with the slave's over the rest, from which setup and CK-to-Q are taken (R2-1). Stated slack is counted at the greater tau.
 
     tclsh tools/mtbf.tcl -ta 200e-12 -fclock 500e6 -tau 200e-12 -tw 4.2e-9 -fdata 1e6
-    tclsh tools/mtbf.tcl -ta 57.3e-12 -fclock 100e6 -tau 34.11e-12 -flops 2 -overhead 0.35e-9 -tau_slave 100.9e-12
+    tclsh tools/mtbf.tcl -ta 55.1e-12 -fclock 100e6 -tau 34.18e-12 -flops 2 -overhead 0.35e-9 -tau_slave 100.8e-12
 
 tests/mtbf.test holds the lecture example (7.6e-11), two flops at 500 MHz (9.1e-5), three flops (0.1 exp(-14) = 8.3e-8), the review's 8 ns case (exponent 18.67 with a 2 ns slave tau, 33.33 without), slack at the greater tau in both orders, and bad input.

@@ -8,11 +8,15 @@ There are no known misses. The HR.5 blocks that the test writes (two rows, an em
 
 ## char.test, crosscheck.test, liberty.test, compare.test, lib_change.test, ngspice.test and sizing.test
 
-There are no known misses. The switch-level cells of tests/cases/char/ideal meet their hand figures within the tolerances that doc/characterisation.md gives.
+There are no known misses. The switch-level cells of tests/cases/char/ideal meet their hand figures within the tolerances that doc/characterisation.md gives. Two weaknesses are not cases. The characterisation of ep_jamb_dff at both corners still takes 2007 s of CPU with four workers, 2.2 times its budget of 15 CPU-minutes, because its CK-to-Q and input runs and its counted constraint trials at the fastest slews each run at a step of 4 ps or finer throughout (Characterisation, Cost). No test holds a count for it. The search for setup and hold gives the same entry as a bisection of the full bracket only where passing grows with the offset, which the tests show on sources that do so but nothing checks on the cell itself, beyond the comparison of the full library with the committed one.
 
 ## meta.test and mtbf.test
 
-There are no known misses. The ideal latch meets its hand tau within 1 % on both sides and with its balance point on a bracket edge, and the kit's sg13g2_inv_1 and our CK-to-Q meet their Liberty within 1 %. Two weaknesses are not cases yet. The tests never run the slave search, because the ideal latch has no slave, so tau_slave is seen only on ep_jamb_dff. The t_a estimate takes the far side of each balance point from the other edge's fit, and no test or second simulation checks that side.
+There are no known misses. The ideal latch meets its hand tau within 1 % on both sides and with its balance point on a bracket edge, the 370 ns latch and the 0.6 V latch with a slow write meet theirs within 1 %, and the ideal flip-flop's slave meets its hand tau within 1 % on four points. The kit's sg13g2_inv_1 and our CK-to-Q meet their Liberty within 1 %. Three weaknesses are not cases yet.
+
+- The t_a estimate takes the far side of each balance point from the other edge's fit, and no test or second simulation checks that side.
+- No ideal circuit has gate delays far under its tau, so the breakpoints around the CK edges are checked for their placement only. On ep_jamb_dff at ss, 0.6 V, -25 C they did not bring the outcome back in order (doc/meta.md, section Results).
+- The secant estimate of the slave's balance point converges slowly on ep_jamb_dff. At typ the slave search takes 14 rounds against 8 and 9 for the master's, in runs three times as long, and the bench uses 92 % of its 160,000 time points. No test holds the slave search to a count of rounds.
 
 ## block.test
 
