@@ -37,6 +37,15 @@ namespace eval char {
     variable past 0.2e-9               ;# s between the clock ramp and a data ramp at the near end
     variable observe 0.5e-9            ;# s that Q is watched after the last ramp of a trial
     variable captured_level 0.9        ;# share of the swing that Q must reach by the end of a trial
+
+    # SEARCH AND STEPS
+    variable first_width 4             ;# ps either side of the guess from the neighbours
+    variable pilot_step 10e-12         ;# s, largest step of the pilot trials that guess the entry
+    variable pilot_width 1             ;# ps either side of the entry of the pilot trials
+    variable widening 4                ;# factor by which a side that does not hold the edge widens
+    variable interpolations 3          ;# most steps from the margins before halving only
+    variable usable_margin 0.8         ;# share of half the swing within which a margin is used
+    variable pace_gap 1.8              ;# steps between pacing corners
 }
 
 # CORNERS
@@ -434,6 +443,7 @@ proc char::sequence_names {cell events points} {
 # One deck runs a sequence at each point, a dict of tag, slew (ns) and load (pF)
 proc char::sequence_deck {title subckt corner netlist cell events points} {
     variable options
+    variable most_step
     set vdd [dict get $corner vdd]
     set pins [spice::subckt_pins $subckt]
     set cell_name [lindex [regexp -all -inline {\S+} [lindex $subckt 0]] 1]
@@ -460,8 +470,24 @@ proc char::sequence_deck {title subckt corner netlist cell events points} {
         lappend lines "VIN_[string toupper $input] [node $input] 0 PWL([join $wave])"
     }
     lappend lines [spice::instance DUT $cell_name $pins $nets] \
-        "VLOAD [node $output] load 0" "CLOAD load 0 {cload}" \
-        ".option $options" "" ".control"
+        "VLOAD [node $output] load 0" "CLOAD load 0 {cload}"
+
+    # A ramp shorter than 25 largest steps is paced to steps of a 25th of it. At a point whose
+    # ramps are longer the corners start a second after the run ends, so ngspice never meets them.
+    set paced 0
+    foreach point $points {
+        if {[ramp_step [lindex [window [dict get $point slew] 0] 0]] < $most_step} {
+            set paced 1
+        }
+    }
+    if {$paced} {
+        append parameters " pace_gap=1e-12 pace_count=1 pace_off=0"
+        lset lines [lsearch -glob $lines ".param *"] ".param $parameters"
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend lines {*}[pacing $index "{t$index+pace_off}" "{pace_gap}" "{4*pace_gap}" "{pace_count}"]
+        }
+    }
+    lappend lines ".option $options klu" "" ".control"
 
     # Grid points
     set half [spice::number [expr {0.5 * $vdd}]]
@@ -481,7 +507,13 @@ proc char::sequence_deck {title subckt corner netlist cell events points} {
             incr index
             lappend lines "alterparam t$index = [spice::number $time]"
         }
-        lappend lines reset "tran [spice::number $step] [spice::number [expr {$stop + 2 * $step}]] 0 [spice::number $step]"
+        if {$paced} {
+            lassign [pace_corners $ramp [ramp_step $ramp]] gap pulses
+            set off [expr {[ramp_step $ramp] < $most_step ? 0 : $stop + 1}]
+            lappend lines "alterparam pace_gap = [spice::number $gap]" "alterparam pace_count = $pulses" \
+                "alterparam pace_off = [spice::number $off]"
+        }
+        lappend lines reset "tran [spice::number $step] [spice::number [expr {$stop + 2 * $step}]] 0 [spice::number $most_step]"
         set index 0
         foreach event $events from $times to [concat [lrange $times 1 end] $stop] {
             incr index
@@ -615,46 +647,135 @@ proc char::constraint_timing {data_slew clock_slew} {
         bisections [expr {int(ceil(log($high - $low) / log(2)))}]]
 }
 
-# Control lines of a bisection on the parameter offset in whole ps. Before each run the
+# Control lines of the search on the parameter offset in whole ps. Before each analysis the
 # variable offset holds the value tried. run makes one analysis, reference follows the run
-# at the high end only, and trial sets the vector pass. The bracket must fail at low and
-# pass at high, or no bisection is made; the reader judges the result.
-proc char::bisection_control {run reference trial low high bisections} {
+# at the far end only, and trial sets the vectors pass, margin (how far the trial passes,
+# in V, negative when it fails) and usable (margin lies where it grows steadily with the
+# offset). With a guess, the search starts from a bracket of width either side of it and
+# widens the side that does not hold the edge by the factor widening, at most rounds times,
+# to the far end (known to pass) and the near end. Without one it tries the near end. Both
+# ends of the bracket have then been tried, one passing and one failing. While both margins
+# are usable the next offset is the last whole ps below their straight line's zero, at most
+# interpolations times, and otherwise the middle. The reader judges the result.
+proc char::search_control {run reference trial low high guess width rounds bisections} {
     variable resolution
-    set lines [list "set offset = $high" {alterparam offset = $offset} reset {*}$run {*}$reference {*}$trial \
-        {set high_passes = "$&pass"} "destroy all" \
-        "set offset = $low" {alterparam offset = $offset} reset {*}$run {*}$trial \
-        {set low_passes = "$&pass"} "destroy all" \
-        "set low = $low" "set high = $high" "set trials = 2" \
-        {if ($high_passes eq 1) and ($low_passes eq 0)} \
-        "repeat $bisections" \
-        {let width = $high - $low} \
-        "if width gt $resolution" \
-        {let middle = floor(($low + $high) / 2)} \
-        {set offset = "$&middle"} \
-        {alterparam offset = $offset} reset {*}$run {*}$trial \
-        {if pass} {set high = $offset} else {set low = $offset} end \
-        {let count = $trials + 1} {set trials = "$&count"} \
-        "destroy all" end end end]
-    foreach name [bisection_names] {
-        lappend lines "echo \"RESULT $name \$$name\""
+    variable widening
+    variable interpolations
+    set try [list {alterparam offset = $offset} {*}$run {*}$trial {let count = $trials + 1} {set trials = "$&count"}]
+    set passed [list {set high = $offset} {set high_margin = "$&margin"} {set high_usable = "$&usable"}]
+    set failed [list {set low = $offset} {set low_margin = "$&margin"} {set low_usable = "$&usable"}]
+    set lines [list "set offset = $high" {alterparam offset = $offset} {*}$run {*}$reference {*}$trial \
+        {set high_passes = "$&pass"} {set high_margin = "$&margin"} {set high_usable = "$&usable"} "destroy all" \
+        "set low_passes = 0" "set low = $low" "set high = $high" "set trials = 1" "set known = 0" \
+        "set low_margin = 0" "set low_usable = 0" "set interpolated = 0" {if $high_passes eq 1}]
+
+    # Widening from the guess, upwards while the probe fails, then downwards while it passes
+    if {$guess ne ""} {
+        lappend lines "set width = $width" "set rising = 1" "repeat $rounds" {if $rising eq 1} \
+            "let probe = $guess + \$width" {if probe ge $high} "set rising = 0" else \
+            {set offset = "$&probe"} {*}$try \
+            {if pass} {*}$passed "set rising = 0" else {*}$failed "set known = 1" \
+            "let wider = \$width * $widening" {set width = "$&wider"} end "destroy all" end end end
+        lappend lines "set width = $width" "repeat $rounds" {if $known eq 0} \
+            "let probe = $guess - \$width" "if probe le $low" "let probe = $low" end \
+            {set offset = "$&probe"} {*}$try \
+            {if pass} {*}$passed "let wider = \$width * $widening" {set width = "$&wider"} \
+            "if \$offset le $low" "set low_passes = 1" "set known = 1" end \
+            else {*}$failed "set known = 1" end "destroy all" end end
+    } else {
+        lappend lines "set offset = $low" {*}$try {if pass} "set low_passes = 1" else {*}$failed "set known = 1" end \
+            "destroy all"
     }
+
+    # Narrowing of the tried bracket
+    lappend lines {if ($known eq 1) and ($low_passes eq 0)} "repeat [expr {$bisections + $interpolations}]" \
+        {let width = $high - $low} "if width gt $resolution" \
+        {let middle = floor(($low + $high) / 2)} \
+        "if (\$low_usable eq 1) and (\$high_usable eq 1) and (\$interpolated lt $interpolations)" \
+        {let middle = floor($low + ($high - $low) * ($low_margin) / (($low_margin) - ($high_margin)))} \
+        {if middle le $low} {let middle = $low + 1} end \
+        {if middle ge $high} {let middle = $high - 1} end \
+        {let count = $interpolated + 1} {set interpolated = "$&count"} end \
+        {set offset = "$&middle"} {*}$try \
+        {if pass} {*}$passed else {*}$failed end \
+        "destroy all" end end end end
     return $lines
+}
+
+# Pilot trials (pilot_run) search from the guess, and the search that counts (run) starts
+# pilot_width either side of their entry
+proc char::pilot_search {pilot_run run pilot_reference reference trial low high guess width rounds bisections} {
+    variable pilot_width
+    return [list {*}[search_control $pilot_run $pilot_reference $trial $low $high $guess $width $rounds $bisections] \
+        {set pilot_high = $high} {set pilots = $trials} \
+        {*}[search_control $run $reference $trial $low $high {$pilot_high} $pilot_width \
+            [search_rounds $low $high $pilot_width] $bisections]]
 }
 
 proc char::bisection_names {} {
     return {high_passes low_passes low high trials}
 }
 
+proc char::search_results {} {
+    return [lmap name [bisection_names] {format {echo "RESULT %s $%s"} $name $name}]
+}
+
+# Number of widenings that reach both ends of the bracket from a first half-width
+proc char::search_rounds {low high width} {
+    variable widening
+    return [expr {1 + int(ceil(log(double($high - $low) / $width) / log($widening)))}]
+}
+
+# Start of a search: the guess (whole ps) inside the bracket, the half-width of the first
+# bracket and the number of widenings that reach both ends from it
+proc char::search_start {low high guess} {
+    variable first_width
+    set rounds [search_rounds $low $high $first_width]
+    if {$guess eq ""} {
+        return [list "" $first_width $rounds]
+    }
+    if {![string is double -strict $guess]} {
+        error "the guess '$guess' is not a number"
+    }
+    set guess [expr {min($high - 1, max($low + 1, int(round($guess))))}]
+    return [list $guess $first_width $rounds]
+}
+
+# Pacing source: a pulse train of no amplitude whose corners are breakpoints. ngspice takes
+# one largest step for a whole analysis, so a ramp that needs finer steps gets corners
+# pace_gap steps apart. After a corner ngspice restarts at no more than a tenth of the gap
+# and at most doubles its step, so no step between the corners exceeds 0.55 gaps.
+proc char::pacing {name start gap period count} {
+    return [list "VSTEP_$name step_[string tolower $name] 0 PULSE(0 0 $start $gap $gap $gap $period $count)" \
+        "RSTEP_$name step_[string tolower $name] 0 1k"]
+}
+
+# Gap between the corners for a step, and the pulses of four corners each that cover span
+proc char::pace_corners {span step} {
+    variable pace_gap
+    set gap [expr {$pace_gap * $step}]
+    return [list $gap [expr {max(1, int(ceil($span / (4 * $gap) - 1e-9)))}]]
+}
+
+# Largest step during a ramp: a 25th of it, within 1 and 4 ps
+proc char::ramp_step {ramp} {
+    variable least_step
+    variable most_step
+    return [expr {min($most_step, max($least_step, $ramp / 25.0))}]
+}
+
 # One run finds one table entry. constraint holds kind (setup or hold), rises (of D),
-# data_slew and clock_slew (ns).
+# data_slew and clock_slew (ns), and guess (ps), from the neighbouring entries, or empty.
 proc char::constraint_deck {name subckt corner netlist cell constraint} {
     variable options
+    variable pilot_step
+    variable most_step
     variable start
     variable push_out
     variable observe
     variable captured_level
     variable constraint_load
+    variable usable_margin
     set timing [constraint_timing [dict get $constraint data_slew] [dict get $constraint clock_slew]]
     dict with timing {}
     set kind [dict get $constraint kind]
@@ -694,7 +815,7 @@ proc char::constraint_deck {name subckt corner netlist cell constraint} {
     set nets [nets $pins]
     lappend lines [spice::instance DUT $cell_name $pins $nets] \
         "CLOAD [node $output] 0 [spice::number [expr {$constraint_load * 1e-12}]]" \
-        ".option $options" "" ".control" "set retries = 0"
+        ".option $options klu" "" ".control" "set retries = 0"
 
     # Q is watched until observe after the clock ramp, and for hold also after D's ramp.
     # ngspice can give up on a trial at a breakpoint (timestep too small, some 1e-24 s),
@@ -708,14 +829,17 @@ proc char::constraint_deck {name subckt corner netlist cell constraint} {
         lappend run "let finish = [spice::number [expr {$edge + $data_ramp / 2 + $observe}]] + \$offset * 1e-12" \
             "if finish lt $settled" "let finish = $settled" end
     }
-    set retry [spice::number [expr {0.8 * $step}]]
-    lappend run {set finish = "$&finish"} \
-        "let span = finish + [spice::number [expr {2 * $step}]]" {set span = "$&span"} \
-        "tran [spice::number $step] \$span 0 [spice::number $step]" \
-        {let last = time[length(time) - 1]} \
-        {if last lt $finish} \
-        {let count = $retries + 1} {set retries = "$&count"} \
-        reset "tran $retry \$span 0 $retry" end
+    lappend run {set finish = "$&finish"}
+    set pilot_run $run
+    foreach name {run pilot_run} largest [list $step $pilot_step] {
+        set retry [spice::number [expr {0.8 * $largest}]]
+        lappend $name "let span = finish + [spice::number [expr {2 * $largest}]]" {set span = "$&span"} reset \
+            "tran [spice::number $largest] \$span 0 [spice::number $largest]" \
+            {let last = time[length(time) - 1]} \
+            {if last lt $finish} \
+            {let count = $retries + 1} {set retries = "$&count"} \
+            reset "tran $retry \$span 0 $retry" end
+    }
 
     # Q must cross 50 % by the pushed-out time and stay on the captured side to the end
     set half [spice::number [expr {0.5 * $vdd}]]
@@ -724,17 +848,32 @@ proc char::constraint_deck {name subckt corner netlist cell constraint} {
         "meas tran reference trig v([node $clock]) val=$half rise=2 targ v($out) val=$half $edge_name=1\
             td=[spice::number [expr {$edge - $clock_ramp / 2}]]" \
         "let check = [spice::number $edge] + [spice::number $push_out] * reference" \
-        {set check = "$&check"} \
-        {echo "RESULT reference $&reference"}]
+        {set check = "$&check"}]
     if {$captured} {
         set trial [list "meas tran worst min v($out) from=\$check to=\$finish" "meas tran final find v($out) at=\$finish" \
-            "let pass = (worst gt $half) and (final gt [spice::number [expr {$captured_level * $vdd}]])"]
+            "let pass = (worst gt $half) and (final gt [spice::number [expr {$captured_level * $vdd}]])" \
+            "let margin = worst - $half"]
     } else {
         set trial [list "meas tran worst max v($out) from=\$check to=\$finish" "meas tran final find v($out) at=\$finish" \
-            "let pass = (worst lt $half) and (final lt [spice::number [expr {(1 - $captured_level) * $vdd}]])"]
+            "let pass = (worst lt $half) and (final lt [spice::number [expr {(1 - $captured_level) * $vdd}]])" \
+            "let margin = $half - worst"]
     }
-    lappend lines {*}[bisection_control $run $reference $trial $low $high $bisections] \
-        {echo "RESULT retries $retries"} .endc .end
+
+    # Near the edge Q is part way through its swing at the check, so the margin grows
+    # steadily with the offset. Where Q has long finished, or not started, it is flat.
+    lappend trial "let usable = (abs(margin) lt [spice::number [expr {$usable_margin * $half}]]) and ((margin gt 0) eq pass)"
+
+    # Below the largest step, pilot trials with a coarse step search from the neighbours' guess
+    # first. Their entry is only the guess of the search that counts, which tries both ends of
+    # its bracket itself.
+    lassign [search_start $low $high [dict get $constraint guess]] guess width rounds
+    set counted [concat $reference {{echo "RESULT reference $&reference"}}]
+    if {$step < $most_step} {
+        lappend lines {*}[pilot_search $pilot_run $run $reference $counted $trial $low $high $guess $width $rounds $bisections]
+    } else {
+        lappend lines "set pilots = 0" {*}[search_control $run $counted $trial $low $high $guess $width $rounds $bisections]
+    }
+    lappend lines {*}[search_results] {echo "RESULT pilots $pilots"} {echo "RESULT retries $retries"} .endc .end
     return "[join $lines \n]\n"
 }
 
@@ -817,12 +956,14 @@ proc char::sequential_jobs {name cell corner_name corner subckt netlist dir} {
                 foreach clock_slew $constraint_slews {
                     set constraint [dict create kind $kind rises $rises data_slew $data_slew clock_slew $clock_slew]
                     set timing [constraint_timing $data_slew $clock_slew]
-                    set label $kind-[expr {$rises ? "rise" : "fall"}]-$row-$column
+                    set family $kind-[expr {$rises ? "rise" : "fall"}]
+                    set label $family-$row-$column
                     lappend jobs [dict merge $base [dict create name $name/$corner_name/$label kind constraint \
                         type $type related $related target $target rises $rises row $row column $column \
+                        family $name/$corner_name/$family wave [expr {$row + $column}] \
                         low [dict get $timing low] high [dict get $timing high] \
-                        dir [file join $dir $label] names [concat reference [bisection_names] retries] \
-                        deck [constraint_deck $name $subckt $corner $netlist $cell $constraint]]]
+                        constraint $constraint subckt $subckt netlist $netlist corner_values $corner \
+                        dir [file join $dir $label] names [concat reference [bisection_names] pilots retries]]]
                     incr column
                 }
                 incr row
@@ -840,6 +981,67 @@ proc char::sequential_jobs {name cell corner_name corner subckt netlist dir} {
         states $states output $output dir [file join $dir leakage] names $names \
         deck [leakage_deck $name $subckt $corner $states $netlist [dict get $cell storage] $output]]]
     return $jobs
+}
+
+# A constraint run starts from its neighbours, whose runs are in earlier waves. Inside the
+# table the guess is the plane through the three entries towards the fastest slews. In the
+# first row it is the entry of the next faster clock slew. In the first column it is the
+# line through the two entries of the next faster data slews, or the one entry where there
+# is only one.
+proc char::neighbours {job results} {
+    variable constraint_slews
+    set row [dict get $job row]
+    set column [dict get $job column]
+    if {$row == 0 && $column == 0} {
+        return ""
+    }
+    if {$row > 0 && $column > 0} {
+        return [expr {[entry_ps $job $results $row [expr {$column - 1}]]
+            + [entry_ps $job $results [expr {$row - 1}] $column]
+            - [entry_ps $job $results [expr {$row - 1}] [expr {$column - 1}]]}]
+    }
+    if {$column > 0} {
+        return [entry_ps $job $results $row [expr {$column - 1}]]
+    }
+    set above [entry_ps $job $results [expr {$row - 1}] 0]
+    if {$row == 1} {
+        return $above
+    }
+    set further [entry_ps $job $results [expr {$row - 2}] 0]
+    lassign [lrange $constraint_slews [expr {$row - 2}] $row] first second third
+    return [expr {$above + ($above - $further) * ($third - $second) / ($second - $first)}]
+}
+
+# Result of another entry of the same table, in ps
+proc char::entry_ps {job results row column} {
+    set source [dict get $job family]-$row-$column
+    if {![dict exists $results $source value]} {
+        error "[dict get $job name] starts from $source, which has no result"
+    }
+    set value [dict get $results $source value]
+    if {![string is double -strict $value]} {
+        error "[dict get $job name] starts from $source, whose result '$value' is not a number"
+    }
+    return [expr {$value * 1e3}]
+}
+
+proc char::job_deck {job results} {
+    if {[dict get $job kind] ne "constraint"} {
+        return [dict get $job deck]
+    }
+    set constraint [dict merge [dict get $job constraint] [dict create guess [neighbours $job $results]]]
+    return [constraint_deck [dict get $job cell] [dict get $job subckt] [dict get $job corner_values] \
+        [dict get $job netlist] [cells::cell [dict get $job cell]] $constraint]
+}
+
+# Runs in waves, each after the runs whose results it starts from
+proc char::waves {jobs} {
+    set waves [dict create]
+    foreach job $jobs {
+        set wave [expr {[dict exists $job wave] ? [dict get $job wave] : 0}]
+        dict lappend waves $wave $job
+    }
+    return [lmap wave [lsort -integer [dict keys $waves]] {dict get $waves $wave}]
 }
 
 # The operating point must hold the stored value that each instance was set to
@@ -1326,7 +1528,8 @@ proc char::analyses {jobs results} {
                 incr count [llength [dict get $job points]]
             }
             constraint {
-                incr count [dict get $results [dict get $job name] trials]
+                set values [dict get $results [dict get $job name]]
+                incr count [expr {[dict get $values trials] + [dict get $values pilots]}]
             }
         }
     }
@@ -1356,10 +1559,13 @@ proc char::main {arguments} {
 
     set begun [clock milliseconds]
     set jobs [jobs $cell_names $corners [dict get $options -netlists] [dict get $options -runs]]
-    foreach job $jobs {
-        spice::prepare [dict get $job dir] [dict get $job deck]
+    set results [dict create]
+    foreach wave [waves $jobs] {
+        foreach job $wave {
+            spice::prepare [dict get $job dir] [job_deck $job $results]
+        }
+        set results [dict merge $results [spice::run_all $wave $limit char::read_job char]]
     }
-    set results [spice::run_all $jobs $limit char::read_job char]
 
     file mkdir [dict get $options -out]
     dict for {corner_name corner} $corners {
@@ -1369,7 +1575,8 @@ proc char::main {arguments} {
         puts "char: wrote $path"
     }
     puts "char: [llength $jobs] ngspice runs with [analyses $jobs $results] transient analyses,\
-        [format %.1f [expr {([clock milliseconds] - $begun) / 1000.0}]] s"
+        [format %.1f [expr {([clock milliseconds] - $begun) / 1000.0}]] s,\
+        [format %.1f [spice::cpu_seconds]] s of CPU"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

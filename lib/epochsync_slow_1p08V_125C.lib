@@ -478,7 +478,7 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.133, -0.11, -0.126", \
+            "-0.132, -0.11, -0.126", \
             "-0.289, -0.249, -0.269", \
             "-0.761, -0.699, -0.71" \
           );
@@ -496,11 +496,11 @@ library (epochsync_slow_1p08V_125C) {
       internal_power () {
         rise_power (passive_energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0506106, 0.0513839, 0.058886, 0.072447, 0.0998278");
+          values ("0.0505592, 0.0513839, 0.058886, 0.072447, 0.0998278");
         }
         fall_power (passive_energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0606318, 0.06046, 0.0617043, 0.0644985, 0.0683327");
+          values ("0.0606102, 0.06046, 0.0617043, 0.0644985, 0.0683327");
         }
       }
     }
@@ -516,11 +516,11 @@ library (epochsync_slow_1p08V_125C) {
       internal_power () {
         rise_power (passive_energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.00573511, 0.00536621, 0.00527421, 0.0056252, 0.00674749");
+          values ("0.00574476, 0.00536621, 0.00527421, 0.0056252, 0.00674749");
         }
         fall_power (passive_energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0223983, 0.0219016, 0.0218412, 0.0222135, 0.023284");
+          values ("0.0224006, 0.0219016, 0.0218412, 0.0222135, 0.023284");
         }
       }
     }
@@ -538,7 +538,7 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.298972, 0.342387, 0.438299, 0.624413, 1.12475", \
+            "0.298902, 0.342331, 0.438251, 0.624357, 1.12469", \
             "0.326227, 0.369676, 0.465632, 0.651795, 1.15215", \
             "0.427687, 0.470995, 0.566667, 0.752714, 1.2532", \
             "0.558013, 0.602464, 0.698586, 0.8846, 1.38521", \
@@ -549,7 +549,7 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0620123, 0.0914484, 0.186492, 0.428991, 1.1341", \
+            "0.0621939, 0.0915693, 0.186552, 0.429, 1.1341", \
             "0.062193, 0.0916583, 0.186611, 0.429018, 1.1341", \
             "0.0622698, 0.091615, 0.186538, 0.428973, 1.1341", \
             "0.0673447, 0.0948288, 0.187627, 0.42918, 1.13417", \
@@ -560,7 +560,7 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.313741, 0.359836, 0.454971, 0.616259, 1.01439", \
+            "0.313841, 0.359937, 0.455081, 0.616368, 1.01449", \
             "0.353524, 0.399635, 0.494795, 0.656073, 1.0542", \
             "0.429305, 0.475447, 0.570619, 0.731868, 1.12997", \
             "0.491783, 0.536846, 0.630594, 0.791516, 1.18967", \
@@ -571,7 +571,7 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0708719, 0.0979198, 0.172538, 0.344957, 0.854125", \
+            "0.0709665, 0.0980214, 0.17259, 0.344976, 0.854129", \
             "0.0709688, 0.0980268, 0.172601, 0.344984, 0.854128", \
             "0.0709504, 0.0979446, 0.172553, 0.344976, 0.85413", \
             "0.0691131, 0.0955832, 0.170913, 0.344544, 0.854189", \
@@ -585,7 +585,7 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0173816, 0.0174454, 0.0176214, 0.0177996, 0.0179314", \
+            "0.0174005, 0.017464, 0.0176457, 0.0178098, 0.0179422", \
             "0.0168603, 0.0169223, 0.0170954, 0.0172853, 0.0174202", \
             "0.0165096, 0.0165621, 0.0167152, 0.0168917, 0.0170475", \
             "0.0168932, 0.0169054, 0.0170159, 0.0171772, 0.0173515", \
@@ -596,7 +596,7 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0165428, 0.0165675, 0.016748, 0.0169338, 0.0170701", \
+            "0.0165637, 0.0165799, 0.0167598, 0.0169536, 0.0170899", \
             "0.0162705, 0.0162998, 0.0164726, 0.0166554, 0.016787", \
             "0.0163604, 0.0163927, 0.0165777, 0.0167468, 0.0168766", \
             "0.016912, 0.0169476, 0.0171266, 0.0172968, 0.0174236", \

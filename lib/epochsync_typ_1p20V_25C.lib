@@ -496,11 +496,11 @@ library (epochsync_typ_1p20V_25C) {
       internal_power () {
         rise_power (passive_energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0589569, 0.0616736, 0.0793606, 0.104403, 0.153189");
+          values ("0.0588196, 0.0616736, 0.0793606, 0.104403, 0.153189");
         }
         fall_power (passive_energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0724552, 0.0723258, 0.0762917, 0.0800204, 0.0869764");
+          values ("0.0724138, 0.0723258, 0.0762917, 0.0800204, 0.0869764");
         }
       }
     }
@@ -516,11 +516,11 @@ library (epochsync_typ_1p20V_25C) {
       internal_power () {
         rise_power (passive_energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.00694834, 0.00648262, 0.00683484, 0.00808735, 0.011346");
+          values ("0.00695721, 0.00648262, 0.00683484, 0.00808735, 0.011346");
         }
         fall_power (passive_energy_template) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0271854, 0.0266063, 0.0271402, 0.0284788, 0.0317679");
+          values ("0.0271823, 0.0266063, 0.0271402, 0.0284788, 0.0317679");
         }
       }
     }
@@ -538,7 +538,7 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.179761, 0.206822, 0.267494, 0.386117, 0.705353", \
+            "0.179765, 0.20686, 0.267545, 0.386149, 0.705376", \
             "0.208899, 0.23599, 0.296658, 0.415283, 0.734545", \
             "0.303288, 0.330576, 0.391162, 0.509677, 0.829068", \
             "0.398859, 0.431243, 0.49689, 0.617, 0.9362", \
@@ -549,7 +549,7 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0378174, 0.0570343, 0.118857, 0.275995, 0.731841", \
+            "0.0380979, 0.0572476, 0.118936, 0.276012, 0.731847", \
             "0.0380908, 0.0572825, 0.118978, 0.276006, 0.731845", \
             "0.0401177, 0.0585042, 0.11936, 0.27605, 0.731872", \
             "0.051717, 0.0703229, 0.126914, 0.278679, 0.731965", \
@@ -560,7 +560,7 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.197818, 0.226468, 0.285743, 0.384952, 0.625849", \
+            "0.198034, 0.226689, 0.285972, 0.385179, 0.626067", \
             "0.232114, 0.260771, 0.320084, 0.419287, 0.660177", \
             "0.284171, 0.31225, 0.371131, 0.470213, 0.711089", \
             "0.325032, 0.35331, 0.411711, 0.509377, 0.748857", \
@@ -571,7 +571,7 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0434133, 0.0607383, 0.107189, 0.212145, 0.519994", \
+            "0.0435783, 0.0608898, 0.107279, 0.21218, 0.520002", \
             "0.0436269, 0.0609298, 0.107305, 0.21219, 0.52", \
             "0.0420676, 0.0596171, 0.10672, 0.212016, 0.52", \
             "0.0429328, 0.0599662, 0.105669, 0.209374, 0.518675", \
@@ -585,7 +585,7 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0214264, 0.0214704, 0.0216629, 0.0218737, 0.0220273", \
+            "0.0214454, 0.0214891, 0.0216883, 0.021882, 0.0220345", \
             "0.0206465, 0.0206869, 0.0208692, 0.0210924, 0.0212556", \
             "0.0208582, 0.0208425, 0.0209535, 0.0211476, 0.0213514", \
             "0.0225625, 0.0224443, 0.0224473, 0.022582, 0.0227839", \
@@ -596,7 +596,7 @@ library (epochsync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.006, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0203839, 0.020361, 0.0205519, 0.0207666, 0.0209226", \
+            "0.0204161, 0.020384, 0.0205743, 0.0207984, 0.020954", \
             "0.0200925, 0.0200752, 0.0202588, 0.020468, 0.0206158", \
             "0.0207704, 0.0207703, 0.0209713, 0.0211671, 0.0213141", \
             "0.0225167, 0.022509, 0.0226966, 0.0228941, 0.0230391", \

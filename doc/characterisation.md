@@ -24,14 +24,17 @@ Each input pin has max_transition at the largest slew and each output max_capaci
 
 ## Runs
 
-One ngspice run covers the whole grid of one arc in one side state at one corner, and a second run per cell and corner solves the leakage of every input state in one operating point. Each run has its own folder under build/char/CELL/CORNER, and the runs share the worker pool in tools/ngspice.tcl with the sizing bench, one thread each, as many at once as `nproc` gives. A run that fails, or a measure that is missing or not a number, stops `make lib` with the path of its deck.
+One ngspice run covers the whole grid of one arc in one side state at one corner, and a second run per cell and corner solves the leakage of every input state in one operating point. Each run has its own folder under build/char/CELL/CORNER, and the runs share the worker pool in tools/ngspice.tcl with the sizing bench, one thread each, as many at once as `nproc` gives. A run that fails, or a measure that is missing or not a number, stops `make lib` with the path of its deck. At the end the characteriser prints its runs, its transient analyses with the pilot trials of setup and hold among them, its wall time and its CPU time. The CPU time is that of the characteriser and every ngspice run it waited for.
+
+The setup and hold runs of a flip-flop start from the entries of their neighbours (Setup and hold), so they go in waves, each after the runs it starts from. Every other run is in the first wave.
 
 At each grid point the related pin rises once and falls once, with the other inputs held in a side state in which the output follows it. The side states come from the function. Where an arc has more than one, each table entry is the greatest over them, so each figure belongs to the slowest state. The two x1 cells have one side state per arc.
 
 | Setting | Value | Reason |
 |---|---|---|
 | integration | gear, reltol 1e-4 | |
-| largest time step | ramp / 25, within 1 to 4 ps | a 20 ps step gave transitions 2.7 % long at 329.4 ps slew |
+| largest time step | ramp / 25, within 1 to 4 ps, and in the flip-flop's CK-to-Q and input runs 4 ps outside the ramps (CK to Q) | a 20 ps step gave transitions 2.7 % long at 329.4 ps slew |
+| linear solver | KLU, for the flip-flop's runs | the same CK-to-Q as Sparse 1.3 to seven digits on one constraint trial of ep_jamb_dff, with 12 to 17 % less CPU |
 | window per edge | ramp + 1 ns + 100 kohm times the load | energy needs the output settled before the next edge |
 | settled level | output within 0.2 % of VDD at the end of each window | an output that has not settled fails the run instead of skewing the energy |
 
@@ -86,6 +89,8 @@ ep_jamb_dff is characterised on the same netlist, grid, thresholds and straight-
 
 At each grid point 0 is clocked in first, D rises while CK is low, and the next rising edge of CK makes Q rise. D then falls, and the edge after that makes Q fall. D settles at least 1 ns before each measured edge. A window in which Q switches lasts as long as for the combinational arcs, and every other window lasts the ramp plus 1 ns. Q must sit within 0.2 % of its rail at the end of every window. The energy of the measured windows is taken as for the combinational arcs, less the leakage of the states before and after the clock edge and, where Q rises, less VDD times the load's charge.
 
+The CK-to-Q and input runs take the largest step of 4 ps throughout. A ramp shorter than 25 such steps, which is only the fastest slew of the grid, gets its own finer steps of a 25th of the ramp. ngspice allows one largest step per analysis, so these come from a pacing source of no amplitude, a pulse train whose corners are breakpoints 1.8 steps apart. After each corner ngspice restarts at no more than a tenth of the gap and at most doubles its step, so no step in the ramp exceeds 0.55 gaps, which is within the step. Before, the whole run at the fastest slew went at a 25th of the ramp, 1.24 ps, including the output edge and the settling windows that the other rows run at 4 ps.
+
 ### Setup and hold
 
 The constraint tables use the fastest, middle and slowest slew of the grid, 0.0186, 0.3294 and 1.263 ns, for D (index_1) and for CK (index_2). rise_constraint is for D rising and fall_constraint for D falling.
@@ -95,13 +100,28 @@ The constraint tables use the fastest, middle and slowest slew of the grid, 0.01
 | setup | D before CK | Q takes the new value |
 | hold | D after CK, D having held the captured value since long before | Q keeps the captured value |
 
-In both cases Q must also cross 50 % no later than 1.10 times the reference CK-to-Q after the 50 % point of CK, stay on that side until the end of the run, and end within 10 % of its rail. The reference is the CK-to-Q of the same run with D at the far end of the bracket. The entry is the least passing offset, found by bisection to 1 ps, so it may be negative.
+In both cases Q must also cross 50 % no later than 1.10 times the reference CK-to-Q after the 50 % point of CK, stay on that side until the end of the run, and end within 10 % of its rail. The reference is the CK-to-Q of the same run with D at the far end of the bracket. The entry is the least passing offset, found to 1 ps, so it may be negative.
 
 Every constraint run and its reference drive 1 fF, the lightest load of the grid. Near the edge the extra delay comes from the master resolving late and hardly depends on the load, whereas the reference grows with it, so 10 % of the reference at 1 fF is the tightest bound and the entries hold at every heavier load.
 
-Each entry is one ngspice run. The stored value is clocked in by a pulse with the fastest ramp of the grid, and for hold D then moves to the captured value with that ramp, so only the measured edges have the entry's slews. At the far end of the bracket D's ramp ends 0.6 ns before the clock ramp starts (setup) or starts 0.6 ns after it ends (hold). At the near end D's ramp lies 0.2 ns on the wrong side of the clock ramp, so the flop keeps its stored value. The run tries both ends and then halves the bracket in a control loop (alterparam, reset, tran, meas), on whole picoseconds, so every offset is exact in the deck. Q is watched until 0.5 ns after the last ramp of each trial.
+Each entry is one ngspice run. The stored value is clocked in by a pulse with the fastest ramp of the grid, and for hold D then moves to the captured value with that ramp, so only the measured edges have the entry's slews. At the far end of the bracket D's ramp ends 0.6 ns before the clock ramp starts (setup) or starts 0.6 ns after it ends (hold). At the near end D's ramp lies 0.2 ns on the wrong side of the clock ramp, so the flop keeps its stored value. Every trial has the same timing. Every counted trial has the step of the committed method, a 25th of the faster ramp within 1 to 4 ps over the whole run, and the pilot trials below have 10 ps. Q is watched until 0.5 ns after the last ramp of each trial.
 
-The reader fails the run, with its own message, when the far end fails or the near end passes (the bracket does not hold the edge), when the final bracket is wider than 1 ps, when the edge lies at either end of the bracket, and when a result is missing or not a number. ngspice can abandon a trial with "timestep too small" at a breakpoint of D. This happened once in an earlier form of these decks (typ, setup of D falling at the fastest slews, remaining step 1.6e-24 s), and its missing result was read as a fail. Such a trial now runs once more with a largest step 20 % smaller, and the run reports how many trials needed that.
+The search runs in a control loop (alterparam, reset, tran, meas), on whole picoseconds, so every offset is exact in the deck. Its first trial is the far end, which gives the reference. The first entry of each table, at the fastest data and clock slews, then tries the near end and narrows the full bracket. Every other entry starts from a guess taken from its neighbours, which ran in earlier waves.
+
+| Entry | Guess |
+|---|---|
+| first row | the entry of the next faster clock slew |
+| first column, second row | the entry of the next faster data slew |
+| first column, third row | the line through the two entries above it, over data slew |
+| inside the table | the plane through the three neighbours towards the fastest slews, left + above - above left |
+
+The search tries the guess plus 4 ps. While that fails it becomes the low end, and the distance from the guess grows fourfold, until a trial passes or the distance reaches the far end, which is known to pass. If the upper trials passed at once, the search then tries the guess minus 4 ps and widens downwards the same way until a trial fails, at most down to the near end. So both ends of the bracket it then narrows have been tried, one passing and one failing, and the entry is the same least passing offset as from the full bracket when passing grows with the offset. The number of widenings is bounded by the width of the full bracket.
+
+Each trial also gives a margin, how far Q lies past 50 % at the check towards the captured level, negative when it falls short. Near the edge Q is part way through its swing at the check and the margin grows steadily with the offset. Where Q has long finished or not yet started it is flat. A margin is used when it lies within 80 % of half the swing and its sign agrees with the verdict. While both ends of the bracket have usable margins, the next trial is the last whole picosecond below the zero of the straight line through them, at most three times per run. Otherwise the next trial is the middle of the bracket. Each trial narrows the bracket, so the search ends, as a bisection would, in a bracket of 1 ps between a failing and a passing trial.
+
+Where the data or the clock has the fastest slew, the step is 1.24 ps instead of 4 ps, and a trial costs two to three times as much. There the search runs twice. Pilot trials with a largest step of 10 ps first search from the neighbours' guess as above. Their entry is then the guess of the search that counts, which runs at the full step, starts 1 ps either side of it and widens as above. Both ends of its final bracket are tried at the full step, so the entry is the same as without pilots whenever passing grows with the offset, and a poor pilot entry costs trials but cannot change the result. The reference is that of the search that counts. For the setup of D rising at typ with both slews 18.6 ps, the whole search at a largest step of 10, 20 and 40 ps ended at 124, 121 and 106 ps against 126 ps, with 184, 120 and 98 time points a trial against 1237. We took 10 ps. Where the step is 4 ps already, pilots do not pay. The setup of D rising at typ with both slews 329.4 ps took 4099 time points with pilots against 3994 without, so those runs have none.
+
+The reader fails the run, with its own message, when the far end fails or the near end passes when it is tried (the bracket does not hold the edge), when the final bracket is wider than 1 ps, when the edge lies at either end of the bracket, and when a result is missing or not a number. ngspice can abandon a trial with "timestep too small" at a breakpoint of D. This happened once in an earlier form of these decks (typ, setup of D falling at the fastest slews, remaining step 1.6e-24 s), and its missing result was read as a fail. Such a trial now runs once more with a largest step 20 % smaller, and the run reports how many trials needed that. The run also reports its pilot trials, and a missing or garbled count fails it like any other result.
 
 Near the edge the CK-to-Q grows gradually before capture fails. The sweep of the second opinion below (typ, data and clock slew 18.6 ps, 1 fF) shows it.
 
@@ -135,7 +155,7 @@ The inverter and the buffer have opposite senses and opposite leaking states, so
 
 The characteriser also refuses, before any run, a netlist port that is neither a pin of the cell table nor a supply (it would be left floating), a function with operands side by side, and a corner name given twice.
 
-For flip-flops the cell table check refuses an arc of an unknown type, a clock that is not an input, a state set from no input or from the clock, and a sequential arc in a combinational cell or the reverse. tests/char.test runs the control loop of the bisection in ngspice on a source whose level is the offset, with edges inside the bracket, below it, above it and beside its far end, and gives the reader brackets just past 1 ps wide, logs with a result missing or garbled, and fake results for every run of ep_jamb_dff, to see each constraint entry land at its own index point.
+For flip-flops the cell table check refuses an arc of an unknown type, a clock that is not an input, a state set from no input or from the clock, and a sequential arc in a combinational cell or the reverse. tests/char.test runs the control loop of the search in ngspice on a source whose level is the offset. Without a guess the edges lie inside the bracket, below it, above it and beside its far end. With a guess they lie inside the first bracket, on each of its ends, just past each end, far below and far above, and below the near end, and each case checks the entry and the number of trials. With a margin that grows with the offset the search reaches the same entries in fewer trials, and it ignores a margin that disagrees with the verdict and follows a skewed one only three times. For the pilot trials the source moves the edge they see. The counted search reaches the true edge when the pilots find it, when they miss by 1 ps or by 2 ps in either direction, and when they miss the bracket above or below, and it stops with the reader's message when its far end fails. The guess from the neighbours is checked at each kind of table position, with a neighbour missing and one not a number, and a guess outside the bracket starts just inside the nearer end. The test gives the reader brackets just past 1 ps wide, logs with a result missing or garbled, and fake results for every run of ep_jamb_dff, to see each constraint entry land at its own index point. For the pacing it checks the step of a ramp just inside and past 1 and 4 ps, the number of pulses just past a whole number, which runs are paced, and, in ngspice, that no step between the corners of a pacing train is longer than the step asked for.
 
 ### Second opinion
 
@@ -199,6 +219,50 @@ The redrawn ep_jamb_dff (R3-1 of the design review) changed its own tables as be
 | internal energy | +37.6 % | +36.9 % | CK to Q rise at 96.6 ps and 6 fF |
 | pin capacitance | +2.5 % | +2.6 % | D |
 | leakage | +13.4 % | +12.9 % | wider pair and slave devices | Before the layout existed, the same cell was characterised once on a development netlist, the schematic with each M card rewritten as an X card and no wiring capacitance (MD5 of that schematic abbd56cf8f9ce64a87807185d5bcdc67), and a stand-in LEF of 13.44 by 5.04 um, in 86 runs with three workers (8 min 3 s, 1413 s of CPU). The first run of the second opinion is from that netlist. OpenSTA and Yosys read the Liberty files of the extracted run, in signoff's liberty check. The second opinion above compares both netlists at typ.
+
+### Cost
+
+The budget is 15 CPU-minutes for one flip-flop at both corners and 1 CPU-minute for one combinational cell. CPU time is user and system time including every ngspice run, as `/usr/bin/time -f "%U %S %e"` gives it. The characteriser prints the same figure beside its runs. Every run below read the same extracted netlists on the 8-core machine of the other results. The first row is the measurement the work started from, with eight workers while other benches ran. All other rows kept to four ngspice runs at once, by `-jobs 4` or by `taskset`.
+
+| Cells, both corners | Code | Command | Runs | Transient analyses | CPU time | Wall time |
+|---|---|---|---|---|---|---|
+| ep_jamb_dff | committed | `tclsh char/characterise.tcl -cells ep_jamb_dff`, eight workers, other benches on the machine | 86 | 1016 | 4526 s | 766 s |
+| ep_jamb_dff | committed | the same with `-jobs 4` | 86 | 1016 | 3822 s | 991 s |
+| ep_jamb_dff | neighbour search | the same with `-jobs 4` | 86 | 673 | 2548 s | 735 s |
+| ep_jamb_dff | pilot trials | the same with `-jobs 4`, output and run folders in a scratch folder | 86 | 876 | 2007 s | 532 s |
+| ep_inv_x1 | committed | `tclsh char/characterise.tcl -cells ep_inv_x1 -jobs 4` | 4 | 50 | 16.2 s | 8.2 s |
+| ep_inv_x1 | neighbour search | the same | 4 | 50 | 17.4 s | 8.7 s |
+| ep_nand2_x1 | committed | `tclsh char/characterise.tcl -cells ep_nand2_x1 -jobs 4`, twice | 6 | 100 | 62.5 s, 64.2 s | 17.2 s, 17.0 s |
+| ep_nand2_x1 | neighbour search | the same, twice | 6 | 100 | 59.9 s, 56.7 s | 17.5 s, 15.6 s |
+| all four cells | neighbour search | `taskset -c 0-3 make views`, so that `nproc` gives four workers | 96 | 823 | 2789 s, of which the characteriser printed 2779 s | 807 s |
+| all four cells | pilot trials | `taskset -c 0-3 make lib` | 96 | 1026 | 2092 s, of which the characteriser printed 2081 s | 555 s |
+
+Other benches shared the machine during all of these runs, with a load average of 1 to 12. The combinational runs are unchanged and wrote the same files as the committed code, so their differences in CPU time come from the load. ep_nand2_x1 sits at its budget of one CPU-minute, as it did before. For ep_jamb_dff the search cut the constraint trials at both corners from 956 to 613. Pacing the fastest ramp cut the time points of the CK-to-Q run at the fastest clock slew from 96 338 to 31 495 per corner, and those of the input run from 47 211 to 36 764. KLU took 12 to 17 % off one constraint trial.
+
+The pilot trials leave the code of the combinational cells untouched, so their rows stand. For ep_jamb_dff they cut the counted trials at both corners from 613 to 404, at the cost of 412 pilot trials, and the time points of the constraint runs from 1 079 884 to 782 237. The CK-to-Q and input runs keep their 445 134 time points, which are now 36 % of the total of 1 227 373. Every constraint entry came out the same as before.
+
+The flip-flop stays over its budget, at 2.2 times it. We tried the following on this cell and dropped each.
+
+- Steps of up to 20 ps outside a window around the clock edge, with the committed step inside it by pacing, took a third of the time points of a trial away. Three entries moved by 2 ps. They were the setup of D rising at typ with a data slew of 1263 ps and a clock slew of 329.4 ps, and the hold of D falling at slow with data slews of 329.4 and 1263 ps and the fastest clock. With a step of 4 ps inside the window the first entry of the setup of D rising at typ moved by 2 ps as well. Near the edge Q crosses 50 % within a picosecond or so of the check, so errors of the integration below a picosecond move the entry.
+- Starting a trial from an operating point instead of the clock-in pulse moved the CK-to-Q near the edge by 1.4 ps, because the flop has not fully settled 0.6 ns after the clock-in. For the same reason, a CK-to-Q run started from its operating point moved the rise delay by up to 2.6 ps against D changing 1 ns before the edge.
+- A pacing train costs about 2.4 time points per step it forces, because ngspice restarts at a tenth of the gap after each corner. Fine steps by pacing therefore pay only where less than about 40 % of a run needs them. In the CK-to-Q and input runs at typ we tried a largest step of 20 ps with 4 ps paced over each ramp and the 0.2 ns after it, and over a further 24 kohm times the load where Q switches. The time points fell by 47 % at the fastest clock slew and by 26 % in the input run, but rose by 5 % at the slowest clock slew, where the ramps themselves are 2.1 ns long. The CPU time did not fall with the points, as the steps that the error control sets take more Newton iterations than the steps at 4 ps.
+- A clock-in window of the ramp plus 1 ns instead of the long window of a switching Q takes up to a third of the time points off a CK-to-Q run. At typ it moved no measure of the runs at the fastest and the slowest clock slew by more than 0.3 ps or 0.2 %. At slow Q had not settled at the end of that window at 64.8 fF (29.7 mV left), so the run failed its settle check.
+
+What is left is spread over the whole cell. The CK-to-Q and input runs alone take about 730 s at the rate of the last run, most of the budget. A counted constraint trial at the fastest slews runs its whole timing at 1.24 ps, and an entry needs at least four counted trials with pilots, its far end for the reference and three more around the pilot entry.
+
+The full library run changed the committed Liberty as below, by `tclsh char/lib_change.tcl` of the committed file against build/lib, which gives the largest relative change per cell and kind of figure. Only one constraint entry moved, the hold of D rising at the fastest slews at slow, by 1 ps, from a difference in the last digits of the linear solver at the edge. The flip-flop's other changes come from pacing at the fastest slew, and the combinational cells are unchanged to the last digit.
+
+| Cell | Kind | Largest relative change at typ | at slow |
+|---|---|---|---|
+| ep_inv_x1 | every kind | none | none |
+| ep_nand2_x1 | every kind | none | none |
+| ep_jamb_dff | delay | +0.11 %, +0.22 ps (CK to Q fall, 18.6 ps, 1 fF) | +0.03 %, +0.10 ps (the same point) |
+| ep_jamb_dff | transition | +0.74 %, +0.28 ps (CK to Q rise, 18.6 ps, 1 fF) | +0.29 %, +0.18 ps (the same point) |
+| ep_jamb_dff | setup and hold | none | +0.75 %, +1 ps (hold of D rising, data and clock slew 18.6 ps) |
+| ep_jamb_dff | internal energy | -0.23 % (D rising, 18.6 ps) | +0.17 % (CK rising, 18.6 ps) |
+| ep_jamb_dff | pin capacitance and leakage | none | none |
+
+With pilot trials, `make lib` wrote both Liberty files byte for byte equal to the ones in lib/ that the table above describes, so `tclsh char/lib_change.tcl` reports a change of 0 for every cell and kind, and lib/ and verilog/ stay as they are.
 
 ## Not yet characterised
 
