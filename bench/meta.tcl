@@ -1168,6 +1168,19 @@ proc meta::slave_points {points} {
     return [dict create points $kept reference $reference dropped [expr {[llength $points] - [llength $kept]}]]
 }
 
+# Delay runs of a search at offsets given as {offset d}, named label1, label2 and so on
+proc meta::delay_jobs {settings name search label pairs} {
+    set jobs {}
+    set index 0
+    foreach pair $pairs {
+        lassign $pair offset d
+        lappend jobs [job $settings $name/$label[incr index] delay stage [dict get $search stage] \
+            sense [dict get $search sense] offset $d fall [dict get $search fall] window [dict get $settings window] \
+            distance $offset search $name]
+    }
+    return $jobs
+}
+
 # A search whose runs put offsets out of order has met the simulator's floor, and its
 # bracket does not hold a balance point that the fit can trust
 proc meta::check_search {name search} {
@@ -1352,13 +1365,7 @@ proc meta::measure {settings} {
     }
     set jobs {}
     dict for {name search} $searches {
-        set index 0
-        foreach pair [fit_offsets $settings $search] {
-            lassign $pair offset d
-            lappend jobs [job $settings $name/point[incr index] delay stage [dict get $search stage] \
-                sense [dict get $search sense] offset $d fall [dict get $search fall] window [dict get $settings window] \
-                distance $offset search $name]
-        }
+        lappend jobs {*}[delay_jobs $settings $name $search point [fit_offsets $settings $search]]
     }
     set delays [run_jobs $settings $jobs]
 
@@ -1366,13 +1373,7 @@ proc meta::measure {settings} {
     set more {}
     dict for {name search} $searches {
         if {![catch {fit_search $settings $name $search $jobs $delays}]} continue
-        set index 0
-        foreach pair [between_offsets $settings $search] {
-            lassign $pair offset d
-            lappend more [job $settings $name/between[incr index] delay stage [dict get $search stage] \
-                sense [dict get $search sense] offset $d fall [dict get $search fall] window [dict get $settings window] \
-                distance $offset search $name]
-        }
+        lappend more {*}[delay_jobs $settings $name $search between [between_offsets $settings $search]]
     }
     if {[llength $more]} {
         set delays [dict merge $delays [run_jobs $settings $more]]
