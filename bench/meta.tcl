@@ -20,6 +20,7 @@ namespace eval meta {
     variable least_ramp 31e-12         ;# CK and D, 0 to 100 %: 18.6 ps from 20 to 80 %, the kit's least table slew
     variable steps_per_tau 50
     variable steps_per_fo4 8           ;# near the CK edges the step is at most FO4 over this
+    variable data_steps_per_fo4 2      ;# and near the D edge FO4 over this
     variable settle_fo4 16             ;# FO4s after a CK ramp that keep the finer step
     variable corner_steps 1.8          ;# fine steps between the breakpoints that force it
     variable steps_per_ramp 10
@@ -49,6 +50,7 @@ namespace eval meta {
     variable linear_share 0.05         ;# node difference, in VDD, up to which the secant is drawn
     variable spread_first 1e-3         ;# first secant runs this share of the bracket apart
     variable gap_share 0.1             ;# later ones this share of the estimate's last move apart
+    variable miss_gap_share 1.0        ;# and the whole move after a round whose runs fell on one side
     variable most_misses 3             ;# secant rounds in a row on one side before an even split
     variable most_rounds 60
 
@@ -302,12 +304,20 @@ proc meta::preset_names {settings} {
     return $names
 }
 
-# A source that does nothing but put a breakpoint every corner_steps fine steps from just
-# before each CK ramp to settle_fo4 FO4 after it. ngspice starts again from a tenth of the
-# interval after each breakpoint and at most doubles its step, so no step there exceeds
-# 0.55 intervals, which is within the fine step. The breakpoints depend on
-# the edges only, never on D, so every run of a search takes the same steps.
-proc meta::grid_source {settings edge fall} {
+# A source that does nothing but put breakpoints corner_steps finer steps apart where the
+# cell switches fast: from just before each CK ramp to settle_fo4 FO4 after it, at the fine
+# step, and the same from just before the D ramp at the data step. ngspice starts again from
+# a tenth of the interval after each breakpoint and at most doubles its step, so no step
+# there exceeds 0.55 intervals.
+# At 0.6 V and -25 C a step of two FO4 over the D edge let the implicit step put the master
+# on its other side in one step. The D window's breakpoints lie on multiples of its interval
+# counted from time 0, not from D, because ngspice's first step after a breakpoint follows
+# the step before it, and with breakpoints fixed to D, runs 1e-13 s apart took different
+# steps over the write and came out of order. On fixed multiples, runs whose window starts
+# at the same multiple take the same steps throughout. The CK windows follow the edge, which
+# every run of a condition shares, and D points within half an interval of the first CK
+# window are left out.
+proc meta::grid_source {settings clock_edges {data_at ""}} {
     variable settle_fo4
     variable corner_steps
     if {![dict exists $settings fine] || [dict get $settings fine] >= [dict get $settings step]} {
@@ -315,14 +325,32 @@ proc meta::grid_source {settings edge fall} {
     }
     set fine [dict get $settings fine]
     set gap [expr {$corner_steps * $fine}]
-    set half [expr {[dict get $settings clock_ramp] / 2}]
     set settle [expr {$settle_fo4 * [dict get $settings fo4 fo4]}]
     set times {}
-    foreach at [concat [list $edge] [expr {$fall eq "" ? {} : [list [expr {$edge + $fall}]]}]] {
-        set count [expr {int(ceil((2 * $half + $settle + 2 * $fine) / $gap))}]
-        for {set index 0} {$index <= $count} {incr index} {
-            lappend times [expr {$at - $half - $fine + $gap * $index}]
+    set first_clock ""
+    foreach at $clock_edges {
+        set half [expr {[dict get $settings clock_ramp] / 2}]
+        set begin [expr {$at - $half - $fine}]
+        if {$first_clock eq "" || $begin < $first_clock} {
+            set first_clock $begin
         }
+        lappend times {*}[window_times $begin [expr {2 * $half + $settle + 2 * $fine}] $gap]
+    }
+    set data_fine [dict get $settings data_fine]
+    if {$data_at ne "" && $data_fine < [dict get $settings step]} {
+        set data_gap [expr {$corner_steps * $data_fine}]
+        set half [expr {[dict get $settings ramp] / 2}]
+        set first [expr {entier(floor(($data_at - $half - $data_fine) / $data_gap))}]
+        set count [expr {int(ceil((2 * $half + $settle + 3 * $data_fine) / $data_gap))}]
+        for {set index $first} {$index <= $first + $count} {incr index} {
+            set time [expr {$index * $data_gap}]
+            if {$first_clock eq "" || $time < $first_clock - $data_gap / 2} {
+                lappend times $time
+            }
+        }
+    }
+    if {![llength $times]} {
+        return {}
     }
     set points {0 0}
     foreach time [lsort -real -unique $times] {
@@ -331,6 +359,16 @@ proc meta::grid_source {settings edge fall} {
         }
     }
     return [list "VGRID grid 0 [pwl $points]"]
+}
+
+# Breakpoint times gap apart from begin over span, the last at or past its end
+proc meta::window_times {begin span gap} {
+    set count [expr {int(ceil($span / $gap))}]
+    set times {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend times [expr {$begin + $gap * $index}]
+    }
+    return $times
 }
 
 # A transient run from the preset to the outcome. kind is probe (the outcome, and the node
@@ -352,7 +390,9 @@ proc meta::transient_deck {settings job} {
     set ramp [dict get $settings ramp]
     set step [dict get $settings step]
     set sources [list "VCK ck 0 [pwl [clock_points $vdd [dict get $settings clock_ramp] $edge $fall]]" \
-        [data_source $vdd $ramp $sense [expr {$edge + $offset}]] {*}[grid_source $settings $edge $fall]]
+        [data_source $vdd $ramp $sense [expr {$edge + $offset}]] \
+        {*}[grid_source $settings [concat [list $edge] [expr {$fall eq "" ? {} : [list [expr {$edge + $fall}]]}]] \
+            [expr {$edge + $offset}]]]
     set title "[dict get $settings cell] $stage $kind, D [expr {$sense ? "rising" : "falling"}] at [spice::exact $offset] s from CK"
     set lines [top $settings $title $sources]
     lappend lines [preset $settings $sense] ".option $options" "" .control "set numdgt = 15"
@@ -409,7 +449,8 @@ proc meta::write_deck {settings sense} {
     set tau [dict get $settings tau_ss]
     set at [expr {($lead_ramps + 0.5) * $ramp}]
     set title "[dict get $settings cell] master write, D [expr {$sense ? "rising" : "falling"}] with CK low"
-    set lines [top $settings $title [list "VCK ck 0 0" [data_source $vdd $ramp $sense $at]]]
+    set lines [top $settings $title [list "VCK ck 0 0" [data_source $vdd $ramp $sense $at] \
+        {*}[grid_source $settings {} $at]]]
     lappend lines [preset $settings $sense] ".option $options" "" .control "set numdgt = 15"
     lassign [dict get $settings storage] first second
     set taken [probe $settings [expr {$sense ? $first : $second}]]
@@ -979,13 +1020,16 @@ proc meta::secant {search limit} {
 
 # Offsets of the next round: two runs a gap apart around the secant estimate, the gap being
 # a share of the bracket the first time, then a share of the estimate's last move, which
-# shrinks with its error. Without an estimate, or after too many rounds whose runs fell on
+# shrinks with its error. Where the node difference bends, as on the slave, the estimate
+# keeps landing on one side at a fraction of its distance, so after such a round the gap is
+# the whole last move. Without an estimate, or after too many rounds whose runs fell on
 # one side, the bracket is split evenly. The gap is never under half the final width, so a
 # round whose runs fall either side can end the search.
 proc meta::proposals {search width limit} {
     variable probes
     variable spread_first
     variable gap_share
+    variable miss_gap_share
     variable most_misses
     set low [dict get $search low]
     set high [dict get $search high]
@@ -997,7 +1041,8 @@ proc meta::proposals {search width limit} {
         if {$previous eq ""} {
             set gap [expr {$spread_first * $span}]
         } else {
-            set gap [expr {$gap_share * abs($estimate - $previous)}]
+            set share [expr {[dict get $search misses] > 0 ? $miss_gap_share : $gap_share}]
+            set gap [expr {$share * abs($estimate - $previous)}]
         }
         set gap [expr {max($width / 2.0, min($gap, $span / ($probes + 1.0)))}]
         set offsets [lmap offset [list [expr {$estimate - $gap / 2}] [expr {$estimate + $gap / 2}]] {
@@ -1136,6 +1181,18 @@ proc meta::between_offsets {settings search} {
     return [offsets_before $search $steps]
 }
 
+# Two runs a quarter decade either side of the middle of each of the two smallest decades
+proc meta::quarter_offsets {settings search} {
+    variable offset_count
+    set steps {}
+    foreach index [list [expr {$offset_count - 3}] [expr {$offset_count - 2}]] {
+        foreach quarter {0.25 0.75} {
+            lappend steps [expr {[largest_offset $settings] * 10.0 ** (-$index - $quarter)}]
+        }
+    }
+    return [offsets_before $search $steps]
+}
+
 proc meta::offsets_before {search steps} {
     set middle [expr {([dict get $search low] + [dict get $search high]) / 2.0}]
     set points {}
@@ -1230,6 +1287,7 @@ proc meta::stimulus {settings small {fo4 ""}} {
     variable least_ramp
     variable steps_per_tau
     variable steps_per_fo4
+    variable data_steps_per_fo4
     variable steps_per_ramp
     set tau [dict get $small tau]
     set step [expr {$tau / $steps_per_tau}]
@@ -1237,9 +1295,14 @@ proc meta::stimulus {settings small {fo4 ""}} {
     if {$fo4 ne ""} {
         set fine [expr {min($step, $fo4 / $steps_per_fo4)}]
     }
+    set data_fine $step
+    if {$fo4 ne ""} {
+        set data_fine [expr {min($step, $fo4 / $data_steps_per_fo4)}]
+    }
     set ramp [expr {max($least_ramp, $steps_per_ramp * $step)}]
     set clock_ramp [expr {max($least_ramp, $steps_per_ramp * $fine)}]
-    return [dict merge $settings [dict create tau_ss $tau step $step fine $fine ramp $ramp clock_ramp $clock_ramp \
+    return [dict merge $settings [dict create tau_ss $tau step $step fine $fine data_fine $data_fine ramp $ramp \
+        clock_ramp $clock_ramp \
         scale [expr {$ramp / $least_ramp}]]]
 }
 
@@ -1369,15 +1432,18 @@ proc meta::measure {settings} {
     }
     set delays [run_jobs $settings $jobs]
 
-    # A fit that fails gets one run half a decade between each pair of its four smallest offsets
-    set more {}
-    dict for {name search} $searches {
-        if {![catch {fit_search $settings $name $search $jobs $delays}]} continue
-        lappend more {*}[delay_jobs $settings $name $search between [between_offsets $settings $search]]
-    }
-    if {[llength $more]} {
-        set delays [dict merge $delays [run_jobs $settings $more]]
-        lappend jobs {*}$more
+    # A fit that fails gets one run half a decade between each pair of its four smallest
+    # offsets, and if it still fails, runs a quarter decade apart over its two smallest decades
+    foreach {label offsets} {between between_offsets quarter quarter_offsets} {
+        set more {}
+        dict for {name search} $searches {
+            if {![catch {fit_search $settings $name $search $jobs $delays}]} continue
+            lappend more {*}[delay_jobs $settings $name $search $label [$offsets $settings $search]]
+        }
+        if {[llength $more]} {
+            set delays [dict merge $delays [run_jobs $settings $more]]
+            lappend jobs {*}$more
+        }
     }
 
     set fits [dict create]
@@ -1394,7 +1460,7 @@ proc meta::measure {settings} {
         small [dict get $settings small] point [dict get $settings point] fits $fits brackets $brackets \
         seconds [expr {([clock milliseconds] - $begun) / 1000.0}] cpu [expr {[spice::cpu_seconds] - $cpu}] \
         runs [dict get $tally runs] points [dict get $tally points] timing [dict filter $settings key \
-            tau_ss step fine ramp clock_ramp scale write1 write0 balance1 balance0 edge fall nominal window]]
+            tau_ss step fine data_fine ramp clock_ramp scale write1 write0 balance1 balance0 edge fall nominal window]]
     if {[dict exists $settings fo4]} {
         dict set result fo4 [dict get $settings fo4]
     }
@@ -1453,6 +1519,7 @@ proc meta::report {settings result} {
         "balance1_ps = [ps [dict get $timing balance1]]" "balance0_ps = [ps [dict get $timing balance0]]" \
         "step_ps = [format %.4g [expr {[dict get $timing step] * 1e12}]]" \
         "fine_step_ps = [format %.4g [expr {[dict get $timing fine] * 1e12}]]" \
+        "data_step_ps = [format %.4g [expr {[dict get $timing data_fine] * 1e12}]]" \
         "data_ramp_ps = [format %.4g [expr {[dict get $timing ramp] * 1e12}]]" \
         "clock_ramp_ps = [format %.4g [expr {[dict get $timing clock_ramp] * 1e12}]]"
 

@@ -107,8 +107,8 @@ The R2 cases concern ep_rsync_dff, the MTBF tool and the results page. They were
    * - R4-2
      - The meta bench at tt 0.6 V 27 C and ss 0.6 V -25 C: with D 400 ps before CK the master of ep_jamb_dff is never written, the first bracket of plus and minus 400 ps never sees the new value, and at ss -25 C a 0.4 ns known-value pulse leaves the slave at its balance. No 0.6 V row can be measured.
      - high
-     - Every stimulus time follows the operating point: master and slave are preset and checked, the bench measures the write and the nominal CK-to-Q at each condition and sets the edge, the first bracket and the windows from them, and a finer step is forced around the CK edges where FO4 / 8 is under tau_ss / 50.
-     - tests/meta.test write-1 and write-2, an ideal latch at 0.6 V whose write takes 1.1 ns; preset-1 to preset-4; meta_jamb at 0.6 V, 27 C and -25 C for tt and ss (doc/meta.md, section Results), which measured every figure at three of the four conditions and not tau0 or the slave at ss -25 C
+     - Every stimulus time follows the operating point: master and slave are preset and checked, the bench measures the write and the nominal CK-to-Q at each condition and sets the edge, the first bracket and the windows from them, and finer steps are forced around the CK edges where FO4 / 8 is under tau_ss / 50 and over the D edge where FO4 / 2 is.
+     - tests/meta.test write-1 and write-2, an ideal latch at 0.6 V whose write takes 1.1 ns; preset-1 to preset-4; step-1 to step-5; meta_jamb at 0.6 V, 27 C and -25 C for tt and ss (doc/meta.md, section Results), which measured every figure at all four conditions
    * - R4-3
      - The slave's tau at ss 0.6 V -25 C with a slave of 0.5 ns: deep points are counted past the CK-to-Q from the rising edge, but slave delays run from CK falling, so the fit gets fewer than four points.
      - high
@@ -118,7 +118,7 @@ The R2 cases concern ep_rsync_dff, the MTBF tool and the results page. They were
      - boost_cut at ss 0.6 V -25 C: tau_ss about 370 ns, a window of 40 tau_ss is about 15 us, and a step capped at 3.1 ps gives about 4.8 million steps a run, so the fault would fail by time-out.
      - high
      - Fixed step tau_ss / 50 with ramps of at least ten steps, and a budget of runs and time points that the bench enforces.
-     - tests/meta.test huge-1 to huge-3, an ideal latch of 370 ns measured within 0.1 % in the runs and time points of the 78 ps latch. The boost_cut fault itself is pending with ep_rsync_dff. On ep_jamb_dff at ss 0.6 V -25 C, whose tau_ss is about 100 FO4, the fixed step did not resolve the cell's edges (doc/meta.md, section Stimulus), which the fault at that condition will meet as well
+     - tests/meta.test huge-1 to huge-3, an ideal latch of 370 ns measured within 0.1 % in the runs and time points of the 78 ps latch. On ep_jamb_dff at ss 0.6 V -25 C, whose tau_ss is about 100 FO4, the fixed step alone let the master flip within one step of the D edge; with FO4 / 2 over the D edge the bench measures tau of 326 ns there in 142 runs and 138,315 time points (doc/meta.md, sections Stimulus and Results). The boost_cut fault itself is pending with ep_rsync_dff
    * - R4-5
      - A full CI run with meta_rsync at its six conditions would take 6 to 10 CPU-hours, because meta_jamb cost about 30 CPU-minutes a corner and the characterisation of ep_jamb_dff most of CI's 100 CPU-minutes.
      - high

@@ -149,15 +149,45 @@ test step-1 {the step is tau_ss / 50 or FO4 / 8, whichever is less, in both orde
 } -result {{1 1 31 31} {1000 12.5 1e+04 125} {1000 1000 1e+04 1e+04}}
 
 test step-3 {breakpoints 1.8 fine steps apart run from just before each CK ramp to 16 FO4 after it, and none without a finer step} -body {
-    set timing {step 1e-11 fine 1e-12 clock_ramp 1e-11 fo4 {fo4 1e-11}}
-    set one [lindex [meta::grid_source $timing 1e-9 ""] 0]
-    set two [lindex [meta::grid_source $timing 1e-9 5e-10] 0]
+    set timing {step 1e-11 fine 1e-12 data_fine 1e-11 clock_ramp 1e-11 fo4 {fo4 1e-11}}
+    set one [lindex [meta::grid_source $timing {1e-9}] 0]
+    set two [lindex [meta::grid_source $timing {1e-9 1.5e-9}] 0]
     regexp {PWL\((.*)\)} $one -> points
     set times [lmap {time value} $points {set time}]
     regexp {PWL\((.*)\)} $two -> points
     list [format %.4g [lindex $times 1]] [format %.4g [lindex $times end]] [llength $times] \
-        [expr {[llength $points] / 2}] [meta::grid_source [dict set timing fine 1e-11] 1e-9 ""]
+        [expr {[llength $points] / 2}] [meta::grid_source [dict set timing fine 1e-11] {1e-9} 5e-10]
 } -result {9.94e-10 1.167e-09 98 195 {}}
+
+test step-4 {the D window has breakpoints on multiples of the interval from just before the D ramp, and none within half an interval of the first CK window} -body {
+    set timing {step 1e-11 fine 1e-12 data_fine 1e-12 clock_ramp 1e-11 ramp 1e-11 fo4 {fo4 1e-11}}
+    set result {}
+    foreach at {5e-10 9e-10 2e-9} {
+        regexp {PWL\((.*)\)} [lindex [meta::grid_source $timing {1e-9} $at] 0] -> points
+        set times [lrange [lmap {time value} $points {set time}] 1 end]
+        set before [lmap time $times {expr {$time < 9.94e-10 - 1e-15 ? $time : [continue]}}]
+        lappend result [expr {[llength $before] ? [format %.6f [expr {[lindex $before 0] / 1.8e-12}]] : ""}]
+        lappend result [llength $times] [llength $before] \
+            [expr {[llength $before] ? [format %.4g [lindex $before 0]] : ""}] \
+            [expr {[llength $before] ? [format %.4g [lindex $before end]] : ""}]
+    }
+    regexp {VGRID grid 0 PWL\((.*)\)} [meta::write_deck [dict merge $timing {vdd 1.2 tau_ss 1e-10 cell x \
+        header h netlist n pins {D CK Q VDD VSS} storage {a b} slave {} step 1e-11}] 1] -> points
+    lappend result [format %.4g [lindex $points 2]]
+} -result {274.0 195 98 4.932e-10 6.678e-10 496.0 153 56 8.928e-10 9.918e-10 {} 97 0 {} {} 1.8e-11}
+
+test step-5 {the step over the D edge is FO4 / 2 or the step, whichever is less, in both orders, with its own interval, and none where it is the step} -body {
+    set slow [meta::stimulus {} {tau 50e-9} 100e-12]
+    set fast [meta::stimulus {} {tau 50e-12} 100e-12]
+    set timing {step 1e-11 fine 1e-12 data_fine 4e-12 clock_ramp 1e-11 ramp 1e-11 fo4 {fo4 1e-11}}
+    set result [list [format %.4g [expr {[dict get $slow data_fine] * 1e12}]] [format %.4g [expr {[dict get $fast data_fine] * 1e12}]]]
+    foreach data_fine {4e-12 1e-11} {
+        regexp {PWL\((.*)\)} [lindex [meta::grid_source [dict replace $timing data_fine $data_fine] {1e-9} 5e-10] 0] -> points
+        set before [lmap {time value} $points {expr {$time > 0 && $time < 9.94e-10 - 1e-15 ? $time : [continue]}}]
+        lappend result [llength $before] [expr {[llength $before] ? [format %.4g [lindex $before 0]] : ""}]
+    }
+    set result
+} -result {50 1 27 4.896e-10 0 {}}
 
 test step-2 {a condition whose runs need one step more than a run may take fails before its searches} -body {
     set saved $meta::most_run_points
@@ -177,14 +207,14 @@ test search-1 {a search whose rounds put offsets out of order is not fitted} -bo
 
 test search-2 {fits that fail are reported as not measured, with the figures that were measured} -body {
     set saved $meta::least_fitted
-    set meta::least_fitted 9
+    set meta::least_fitted 16
     set settings [ideal unfitted -cell ideal_flop -storage {a b} -slave {sa sb}]
     set result [meta::measure $settings]
     set meta::least_fitted $saved
     set lines [meta::report $settings $result]
     list [lsort [dict keys [dict get $result failures]]] [llength [lsearch -all -glob $lines tau_ss_ps*]] \
         [llength [lsearch -all -glob $lines tau_ps*]] [lsearch -inline -glob $lines {slave not measured*}]
-} -match glob -result {{slave tau0 tau1} 1 0 {slave not measured: * points lie 3 tau past the nominal delay of * ps, and the fit needs 9}}
+} -match glob -result {{slave tau0 tau1} 1 0 {slave not measured: * points lie 3 tau past the nominal delay of * ps, and the fit needs 16}}
 
 test search-3 {a fit with too few deep points gets three offsets half a decade between its four smallest} -body {
     set search [meta::search master 1 -1e-10 [expr {-1e-10 + 1e-23}]]
@@ -472,6 +502,18 @@ test secant-8 {later gaps are a tenth of the estimate's last move, and never und
     list [format %.4f [dict get $wide gap]] [lmap offset [dict get $wide offsets] {format %.4f $offset}] \
         [format %.3g [dict get $narrow gap]]
 } -result {0.0400 {-1.3200 -1.2800} 5e-07}
+
+test secant-10 {after a round whose runs fell on one side the gap is the whole last move, and the next round's runs straddle a bent difference} -body {
+    set search [meta::search master 1 -2.0 1.0]
+    dict set search last_round [list [list -1.5 [list {0.0 1.0 2.0} {-0.01 -0.02 -0.4}]] [list -1.4 [list {0.0 1.0 2.0} {-0.005 -0.01 -0.2}]]]
+    dict set search estimate -0.9
+    dict set search misses 1
+    set missed [meta::proposals $search 1e-6 0.05]
+    dict set search misses 0
+    set hit [meta::proposals $search 1e-6 0.05]
+    list [format %.4f [dict get $missed gap]] [lmap offset [dict get $missed offsets] {format %.4f $offset}] \
+        [format %.4f [dict get $hit gap]]
+} -result {0.4000 {-1.5000 -1.1000} 0.0400}
 
 test secant-9 {after three secant rounds in a row on one side the bracket is split evenly} -body {
     set search [meta::search master 1 -2.0 1.0]

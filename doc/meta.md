@@ -13,7 +13,7 @@ Every time in the stimulus follows the operating point of the condition, never a
 | Start | master, slave and Q preset to the old value by .ic at time 0, with CK low and D at the old level |
 | Preset check | at one D ramp, before CK or D moves, Q within 10 % of its old rail and each latch within 15 % of its rails, in every run |
 | Time step | fixed at tau_ss / 50 |
-| Finer step | FO4 / 8, forced around each CK edge where it is smaller than tau_ss / 50 |
+| Finer steps | FO4 / 8 around each CK edge and FO4 / 2 around the D edge, each forced where it is smaller than tau_ss / 50 |
 | D ramp | B-source, a cubic step over ten steps, at least 31 ps (18.6 ps from 20 to 80 %, the least slew of the kit's tables) |
 | CK ramp | PWL over ten of the finer steps, at least 31 ps |
 | Write | CK held low, D moved once; the time from D at half the swing until the taken node is under 15 % of VDD and the other over 85 % |
@@ -28,13 +28,15 @@ The preset replaces the clocked-in known value of the first version. At ss, 0.6 
 
 The write is complete only when both nodes have moved. At 0.6 V the taken node falls long before the other rises, and a first version that stopped at the taken node alone read outcomes before the latch had decided. The same rule decides every transient: a latch has taken a value when one node is under 15 % of VDD and the other over 85 %.
 
-Where tau_ss is far above the gate delays, a step of tau_ss / 50 no longer resolves the cell's own edges. At ss, 0.6 V, -25 C tau_ss is about 100 FO4, and with the step at two FO4 the outcome stopped following the offset some picoseconds from the balance point, which lay 31 ns away from the one that a separate bisection with the step fixed at 0.3 ns found. The bench therefore measures FO4 before anything else and, where FO4 / 8 is the smaller, puts a breakpoint every two FO4 / 8 from just before each CK ramp to 16 FO4 after it, through a PWL source that drives nothing. ngspice starts again from a tenth of the interval after each breakpoint, so no step there exceeds FO4 / 8. The breakpoints follow the edges only, never D, so every run of a search takes the same steps. At typ and slow, tau_ss / 50 is the smaller and the decks are unchanged.
+Where tau_ss is far above the gate delays, a step of tau_ss / 50 no longer resolves the cell's own edges. The bench therefore measures FO4 before anything else. Where FO4 / 8 is the smaller, it puts a breakpoint every two FO4 / 8 from just before each CK ramp to 16 FO4 after it, through a PWL source that drives nothing. ngspice starts again from a tenth of the interval after each breakpoint, so no step there exceeds FO4 / 8. The CK breakpoints follow the edge, which every run of a condition shares.
+
+The D edge needs the same care at ss, 0.6 V, -25 C, where tau_ss is about 100 FO4 and the step is two FO4. When DN rises, the reset stacks pull B down within a few FO4 while the pair pushes back, and with one step over that fight the implicit step put the master on its other side at once in some runs and not in others 1e-17 s away. The search then closed on a jump with no metastability at all (every run decided within half a CK-to-Q of the edge), and a delay run 2.1 ns before that point fell back. Where FO4 / 2 is under tau_ss / 50, breakpoints two FO4 / 2 apart therefore cover the D ramp and 16 FO4 after it. They lie on whole multiples of their interval counted from time 0, not from D, because ngspice's first step after a breakpoint follows the step before it: with breakpoints fixed to D, runs some 1e-13 s apart took different steps over the write and came out of order. On fixed multiples, runs whose window starts at the same multiple take the same steps throughout, and D moves smoothly over them, as over the coarse steps. D breakpoints within half an interval of the first CK window are left out. FO4 / 2 over the D edge kept every run in order, and FO4 / 8 there took 47 % more time points (212,676 against 144,879) in the trial runs of the next section. Only ss, 0.6 V, -25 C has FO4 / 2 under tau_ss / 50 on ep_jamb_dff, so the decks of the other conditions are unchanged.
 
 ## Balance point
 
 Each search runs two offsets a round, whatever the number of workers, so the figures do not depend on the machine. A run stops as soon as its latch has decided, read from half the nominal CK-to-Q after the edge on.
 
-Near the balance point the node difference of the latch at a fixed time after the edge is linear in d - d0, and the later that time, the closer its zero lies to d0. Each probe writes that difference from the edge on. The two runs of the last round give a line at the latest time at which both still lie within 5 % of VDD and past their last change of sign (the clock drives the difference through zero on its way, and only the growth after that is the latch's own). Its zero is the estimate, and the next two runs are placed either side of it. The first time they are 1e-3 of the bracket apart, and after that a tenth of the estimate's last move apart, which shrinks with its error. Where the last round gives no line, the ends of the bracket are tried with a limit ten times wider. Without an estimate, or after three rounds whose runs fell on one side, the round splits the bracket in three.
+Near the balance point the node difference of the latch at a fixed time after the edge is linear in d - d0, and the later that time, the closer its zero lies to d0. Each probe writes that difference from the edge on. The two runs of the last round give a line at the latest time at which both still lie within 5 % of VDD and past their last change of sign (the clock drives the difference through zero on its way, and only the growth after that is the latch's own). Its zero is the estimate, and the next two runs are placed either side of it. The first time they are 1e-3 of the bracket apart, and after that a tenth of the estimate's last move apart, which shrinks with its error. After a round whose two runs fell on one side, the gap is the whole last move. On the slave the node difference bends, and its estimate kept landing on the same side at a fifth or so of its distance, which cost one round per factor of five. Where the last round gives no line, the ends of the bracket are tried with a limit ten times wider. Without an estimate, or after three rounds whose runs fell on one side, the round splits the bracket in three.
 
 The search ends when the bracket is 1e-20 s wide at the least ramp, 100 times below the smallest fitted offset, so where d0 lies inside it moves the fit by under 1 % (DR-7). Every time reaches ngspice with 17 significant digits. A bracket whose ends were never both seen, and a search in which a new value was taken past an old one, are errors, and that search is reported as not measured.
 
@@ -47,7 +49,7 @@ A third appeared at 0.6 V. With vntol at 1e-9 V the deepest points of tau1 at tt
 
 ## Fit
 
-Eight offsets a decade apart, from 1e-11 s to 1e-18 s before d0 at the least ramp and scaled with the D ramp, are run on each side (measured from the middle of the final bracket). The delay is taken from CK at half the swing to Q at 90 % of its swing on a rise and 10 % on a fall. Half the swing does not serve, because on the D-falling side Q of ep_jamb_dff reaches half the swing some 100 ps before the master's new-side node falls to 15 % of VDD at the deepest offset (see Findings). Delay is fitted by least squares on ln(d0 - d) over the deep part, the points at least three tau past the nominal delay at the same level, and the set is found again from each fit until it stays the same. The bench prints the fitted range, the residual, the final bracket and the count of outcomes out of order.
+Eight offsets a decade apart, from 1e-11 s to 1e-18 s before d0 at the least ramp and scaled with the D ramp, are run on each side (measured from the middle of the final bracket). A fit with fewer than four deep points gets one run half a decade between each pair of its four smallest offsets, and if it still has fewer, runs a quarter decade either side of the middle of each of its two smallest decades. The delay is taken from CK at half the swing to Q at 90 % of its swing on a rise and 10 % on a fall. Half the swing does not serve, because on the D-falling side Q of ep_jamb_dff reaches half the swing some 100 ps before the master's new-side node falls to 15 % of VDD at the deepest offset (see Findings). Delay is fitted by least squares on ln(d0 - d) over the deep part, the points at least three tau past the nominal delay at the same level, and the set is found again from each fit until it stays the same. The bench prints the fitted range, the residual, the final bracket and the count of outcomes out of order.
 
 t_a of one side is the offset at which the fitted line meets the nominal delay, exp((c - t_nominal) / tau). For a D edge near its balance point the window has two sides, the one where the master takes the new value and the one where it falls back. The second resolves as the master does on the other edge's fitted side, so ta_ps is the sum of the two sides' values. This is an estimate for the MTBF tool and is not a row of the specification.
 
@@ -89,9 +91,9 @@ tests/meta.test runs the bench's procedures on ideal latches and on kit cells. T
 | huge-1 to huge-3 | the latch with 4757 times the capacitance, tau 370 ns, within 5 % (369.90 ns) in no more than 1.2 times the runs and time points of the 78 ps latch (50 runs and 21,822 points against 46 and 20,430), with a step of tau_ss / 50 and ramps of ten steps |
 | write-1, write-2 | at 0.6 V, a latch whose write takes 1.12 ns, longer than the first version's 1 ns period, within 5 % (777.5 ps against 777.8 ps), with the first bracket a write time and a ramp before the edge |
 | slave-1 to slave-4 | an ideal flip-flop whose slave has a fifth of the master's tau (15.56 ps) fitted within 5 % (15.49 ps) on four points, the reference taken from the slave's own delays in both orders, and a slave whose Q always moved before CK fell |
-| step-1 to step-3 | the step as the lesser of tau_ss / 50 and FO4 / 8 in both orders, the breakpoints around each CK edge, and a condition one step past the per-run limit, which fails |
+| step-1 to step-5 | the step as the lesser of tau_ss / 50 and FO4 / 8 in both orders, and the D step as the lesser of tau_ss / 50 and FO4 / 2 in both orders; the breakpoints around each CK edge; the D window on whole multiples of its interval, cut half an interval before the first CK window and absent where the D step is the step; a condition one step past the per-run limit, which fails |
 | preset-1 to preset-4 | Q and each latch just inside and just past their limits at the check, the mirror for D falling, a missing slave check |
-| secant-1 to secant-9, trace-1 to trace-4, search-1, search-2 | the secant from the last round and from the ends, a line of the wrong sense, samples before the last change of sign, the gap rules, garbled, missing and short node differences, a search out of order, fits that fail reported as not measured |
+| secant-1 to secant-10, trace-1 to trace-4, search-1, search-2 | the secant from the last round and from the ends, a line of the wrong sense, samples before the last change of sign, the gap rules, garbled, missing and short node differences, a search out of order, fits that fail reported as not measured |
 | budget-1 | a run one time point past the budget fails with its own message, and one at it passes |
 | fit-1 to fit-5, pair-1, narrow-1 to 4 | the fit, the deep set just either side of three tau, t_a, the mismatch of unequal taus in both orders, the bracket logic |
 | read-1 to read-7, write-3, write-4, settings-1 to 5 | garbled and missing ngspice output, an undecided latch, a master that is never written, the slower of two writes in both orders, a missing netlist, a garbled supply or temperature, a cell without CK, the temperature in the decks |
@@ -135,41 +137,47 @@ The first layout of ep_jamb_dff, measured the same way on capacitance-only netli
 
 ### 0.6 V
 
-From `signoff sim signoff/epochsync.toml meta_jamb --at vdd=0.6 --at temp=27,-25` on the same tree and budget, at the tt and ss corners of the kit. These are the first points of the supply sweep of A Robust Synchronizer (Table 1) that the study will make. ep_jamb_dff has no row at 0.6 V, so nothing is gated on them.
+From `signoff sim signoff/epochsync.toml meta_jamb --at vdd=0.6 --at temp=27,-25` on 2026-12-20, on the tree of the commit that adds the finer step over the D edge, at the tt and ss corners of the kit. These are the first points of the supply sweep of A Robust Synchronizer (Table 1) that the study will make. ep_jamb_dff has no row at 0.6 V, so nothing is gated on them.
 
 | Figure | tt, 27 C | tt, -25 C | ss, 27 C | ss, -25 C |
 |---|---|---|---|---|
-| tau1 / tau0 | 4.744 / 4.731 ns | 21.93 / 21.94 ns | 43.17 / 43.17 ns | not measured |
-| tau mismatch | 0.27 % | 0.06 % | 0.00 % | |
+| tau1 / tau0 | 4.744 / 4.731 ns | 21.93 / 21.94 ns | 43.18 / 43.16 ns | 324.6 / 325.7 ns |
+| tau mismatch | 0.27 % | 0.04 % | 0.04 % | 0.34 % |
 | tau_ss | 4.788 ns | 22.10 ns | 43.75 ns | 331.6 ns |
-| tau / tau_ss | 0.991 | 0.993 | 0.987 | |
-| tau1 and tau0 on the master nodes | 4.752 and 4.754 ns | 21.95 and 21.96 ns | 43.20 and 43.23 ns | 321 ns for tau1, on 4 points with 1.7 ns of residual |
-| t_a (tau1 side plus tau0 side) | 53.4 ps | 29.0 ps | 49.8 ps | |
+| tau / tau_ss | 0.991 | 0.993 | 0.987 | 0.982 |
+| tau1 and tau0 on the master nodes | 4.752 and 4.754 ns | 21.95 and 21.95 ns | 43.21 and 43.22 ns | 324.6 and 325.7 ns |
+| t_a (tau1 side plus tau0 side) | 53.4 ps | 29.0 ps | 49.8 ps | 12.1 ps |
 | CK-to-Q rise and fall | 2.946 and 2.750 ns | 4.314 and 3.970 ns | 7.659 and 7.012 ns | 12.67 and 11.72 ns |
-| CK-to-Q mismatch | 6.91 % | 8.31 % | 8.82 % | 7.80 % |
-| tau_slave (on Q) | 14.96 ns, 4 points | 70.12 ns, 5 of 11 points | 154.7 ns, 5 of 11 points | not measured |
+| CK-to-Q mismatch | 6.91 % | 8.31 % | 8.82 % | 7.81 % |
+| tau_slave (on Q) | 14.96 ns, 4 of 8 points | 70.12 ns, 5 of 11 points | 154.8 ns, 5 of 11 points | 1.205 us, 4 of 15 points |
+| tau_slave on SA and SB | 15.02 ns | 70.27 ns | 154.9 ns | 1.205 us |
 | FO4 | 0.887 ns | 1.221 ns | 2.009 ns | 3.205 ns |
-| tau / FO4 | 5.35 | 17.97 | 21.49 | about 100 from tau_ss |
-| write, D rising / falling | 11.35 / 11.54 ns | 62.0 / 62.6 ns | 75.1 / 75.9 ns | 551 / 571 ns |
-| time step / finer step around CK | 95.8 / 95.8 ps | 442 / 153 ps | 875 / 251 ps | 6633 / 401 ps |
-| fit residual tau1, tau0, slave | 9.3, 1.3, 166 ps | 37, 18, 317 ps | 51, 37, 240 ps | |
+| tau / FO4 | 5.35 | 17.97 | 21.49 | 101.6 |
+| write, D rising / falling | 11.35 / 11.54 ns | 62.0 / 62.6 ns | 75.1 / 75.9 ns | 570.0 / 570.0 ns |
+| time step / finer step around CK / around D | 95.8 / 95.8 / 95.8 ps | 442 / 153 / 442 ps | 875 / 251 / 875 ps | 6633 / 401 / 1603 ps |
+| fit residual tau1, tau0, slave | 8.6, 1.6, 166 ps | 37, 25, 317 ps | 55, 48, 338 ps | 3.8, 1.7, 3.0 ns |
+| final bracket tau1, tau0, slave | 1.5e-19, 1.5e-19, 1.5e-19 s | 7.1e-19, 5.9e-20, 7.1e-19 s | 1.4e-18, 1.4e-18, 1.1e-18 s | 1.7e-17, 1.1e-17, 1.3e-17 s |
 
-At tt, -25 C and at ss, 27 C the slave had three deep points on the eight offsets, and the three half-decade offsets between the four smallest gave it five. At ss, -25 C the bench exits with "tau0, slave not measured". The tau0 search ended on a bracket that a delay run 2.1 ns before it contradicted, so the outcome no longer follows the offset there, and the slave kept two deep points. tau / FO4 is about 100 at this condition, and the finer step around the CK edges did not restore the order that a step of 0.3 ns everywhere gave in a separate bisection. That bisection took about 10,000 steps a run near the balance point, so a condition of some hundred runs would need about seven times the budget of time points. We have not found why the finer step around CK alone does not serve. The row of the sweep at ss, -25 C stays open with the study (signoff/pending).
+The three conditions whose decks did not change give the figures of the first 0.6 V run to within 0.03 %. The searches took other paths, because a round whose runs fall on one side is now followed by a wider one.
+
+At ss, -25 C the first 0.6 V run measured tau1 only, on a balance point at which no run was metastable, and gave a write of 551 ns for D rising. With the finer step over the D edge both writes take 570.0 ns, and every search kept its runs in order. The slave's tau there is 1.2 us, 3.7 times the master's, and only its two smallest offsets lay three tau past its own delay. The half-decade offsets gave it three deep points and the quarter-decade ones four. The fit residuals there are 1.2 % of tau for tau1, 0.5 % for tau0 and 0.25 % for the slave. At tt, -25 C and at ss, 27 C the slave had three deep points on the eight offsets, and the half-decade offsets gave it five.
 
 ## Cost
 
 The budget of one condition is counted in runs and time points, so that it holds on any machine: at most 250 ngspice runs and 160,000 time points, and no run longer than 6,000 steps from time 0 to the end of its window. A condition past any of them stops with its own message. The bench prints runs, time_points and cpu_s, the user and system time of the bench and of every ngspice run it waited for, and wall_s.
 
-| Condition | First version | This version | Command |
+| Condition | First version | Bench down to 0.6 V | With the finer step over the D edge |
 |---|---|---|---|
-| typ_1p20V_25C | 167 runs, 1169 CPU-s | 98 runs, 146,916 points, 448 CPU-s | first version: `signoff sim signoff/epochsync.toml meta_jamb --corner typ_1p20V_25C`, this version: `make test` |
-| slow_1p08V_125C | not timed alone | 103 runs, 136,573 points, 425 CPU-s | `make test` |
-| tt, 0.6 V, 27 C | could not be measured | 120 runs, 85,518 points, 251 CPU-s | the 0.6 V command above |
-| tt, 0.6 V, -25 C | could not be measured | 119 runs, 120,623 points, 336 CPU-s | the same |
-| ss, 0.6 V, 27 C | could not be measured | 143 runs, 145,362 points, 406 CPU-s | the same |
-| ss, 0.6 V, -25 C | could not be measured | 182 runs, 117,686 points, 367 CPU-s, not all measured | the same |
+| typ_1p20V_25C | 167 runs, 1169 CPU-s | 98 runs, 146,916 points, 448 CPU-s | 101 runs, 138,219 points, 384 CPU-s |
+| slow_1p08V_125C | not timed alone | 103 runs, 136,573 points, 425 CPU-s | 113 runs, 153,421 points, 432 CPU-s |
+| tt, 0.6 V, 27 C | could not be measured | 120 runs, 85,518 points, 251 CPU-s | 113 runs, 84,139 points, 253 CPU-s |
+| tt, 0.6 V, -25 C | could not be measured | 119 runs, 120,623 points, 336 CPU-s | 120 runs, 115,045 points, 327 CPU-s |
+| ss, 0.6 V, 27 C | could not be measured | 143 runs, 145,362 points, 406 CPU-s | 138 runs, 133,259 points, 367 CPU-s |
+| ss, 0.6 V, -25 C | could not be measured | 182 runs, 117,686 points, 367 CPU-s, not all measured | 142 runs, 138,315 points, 393 CPU-s |
 
-Every condition stayed within the plan's 10 CPU-minutes. The first version's 1169 CPU-s at typ were measured while the characteriser ran beside it. On these runs a time point of the extracted ep_jamb_dff cost 2.8 to 3.1 ms of CPU, so the point budget is about 7.5 to 8.3 CPU-minutes. At typ the bench used 92 % of it. The balance searches take most of the points, and among them the slave's, whose runs last three times the master's and whose secant estimate converges slowest. At ss, 0.6 V, 27 C it used 13 secant rounds in 28, and at typ 6 in 14.
+The first version's figures come from `signoff sim signoff/epochsync.toml meta_jamb --corner typ_1p20V_25C`, and the middle column from `make test` at the corners and the 0.6 V command above. The last column comes from `signoff sim signoff/epochsync.toml meta_jamb` and the 0.6 V command of the section Results, run one after the other on 8 cores while the characteriser used four of them. The counts of runs and time points do not depend on the machine.
+
+Every condition stayed within the plan's 10 CPU-minutes. The first version's 1169 CPU-s at typ were measured while the characteriser ran beside it. On these runs a time point of the extracted ep_jamb_dff cost 2.6 to 3.1 ms of CPU, so the point budget is about 7 to 8.3 CPU-minutes. The slow corner now uses 96 % of it, because the wider gap after a missed round took its slave search another path. The balance searches take most of the points, and among them the slave's, whose runs last three times the master's. At ss, 0.6 V, -25 C the slave search took 28 rounds and 91,493 points in a trial before the wider gap (run with a larger budget), and 20 rounds and 68,863 points with it, against 13 and 15 rounds for the master's searches.
 
 ## Findings
 
@@ -177,8 +185,9 @@ Every condition stayed within the plan's 10 CPU-minutes. The first version's 116
 - On Q, tau0 comes out 5 % under tau1 at both corners, while the master nodes agree within 0.1 %. With the first slave the gap was 18 to 19 %: while the master sits at balance with CK high, the slave's pull-up and pull-down on SA are both partly on and SA drifts, so Q moves before the master resolves and the Q curve flattens on one side. Narrower p inputs and wider n stacks in the slave put its input threshold nearer the pair's metastable level and cut that drift.
 - The slave's own tau is 3 times the master's at both corners. With tools/mtbf.tcl this matters only when CK falls before the master resolves, but it is the figure to use for the low phase.
 - tau / FO4 is 0.43 and 0.50, above the published ratio of about 1 to 3 for a jamb latch.
-- At 0.6 V tau / FO4 is 5.3 at tt, 27 C, 18 at tt, -25 C and 21 at ss, 27 C. The pair's metastable point sits near 0.3 V, close to or under the threshold of its devices, while the gates that switch rail to rail see the whole 0.6 V, so tau grows far faster than FO4. This is the case that the boosted loads of ep_rsync_dff are for.
-- At 0.6 V the slave's tau is 3.2 to 3.6 times the master's, as at the corner supplies.
+- At 0.6 V tau / FO4 is 5.3 at tt, 27 C, 18 at tt, -25 C, 21 at ss, 27 C and 102 at ss, -25 C. The pair's metastable point sits near 0.3 V, close to or under the threshold of its devices, while the gates that switch rail to rail see the whole 0.6 V, so tau grows far faster than FO4. This is the case that the boosted loads of ep_rsync_dff are for.
+- At 0.6 V the slave's tau is 3.2 to 3.7 times the master's, as at the corner supplies.
+- At ss, 0.6 V, -25 C the master near its balance point sits with both nodes low when CK rises (A near 0.15 V and B near 0.01 V for D rising, in the traces of two runs of the trial), not near the held point of 0.30 V, and climbs to it after the edge. The write there is a slow creep of the taken node against the pair's p device over some 500 ns.
 
 ## MTBF tool
 

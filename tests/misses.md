@@ -12,11 +12,12 @@ There are no known misses. The switch-level cells of tests/cases/char/ideal meet
 
 ## meta.test and mtbf.test
 
-There are no known misses. The ideal latch meets its hand tau within 1 % on both sides and with its balance point on a bracket edge, the 370 ns latch and the 0.6 V latch with a slow write meet theirs within 1 %, and the ideal flip-flop's slave meets its hand tau within 1 % on four points. The kit's sg13g2_inv_1 and our CK-to-Q meet their Liberty within 1 %. Three weaknesses are not cases yet.
+There are no known misses. The ideal latch meets its hand tau within 1 % on both sides and with its balance point on a bracket edge, the 370 ns latch and the 0.6 V latch with a slow write meet theirs within 1 %, and the ideal flip-flop's slave meets its hand tau within 1 % on four points. The kit's sg13g2_inv_1 and our CK-to-Q meet their Liberty within 1 %. Four weaknesses are not cases yet.
 
 - The t_a estimate takes the far side of each balance point from the other edge's fit, and no test or second simulation checks that side.
-- No ideal circuit has gate delays far under its tau, so the breakpoints around the CK edges are checked for their placement only. On ep_jamb_dff at ss, 0.6 V, -25 C they did not bring the outcome back in order (doc/meta.md, section Results).
-- The secant estimate of the slave's balance point converges slowly on ep_jamb_dff. At typ the slave search takes 14 rounds against 8 and 9 for the master's, in runs three times as long, and the bench uses 92 % of its 160,000 time points. No test holds the slave search to a count of rounds.
+- No ideal circuit has gate delays far under its tau, so the breakpoints around the CK and D edges are checked for their placement only. On ep_jamb_dff at ss, 0.6 V, -25 C the finer step over the D edge brought the outcome back in order (doc/meta.md, section Stimulus), and only that run shows it.
+- The secant estimate of the slave's balance point converges slowly on ep_jamb_dff. At ss, 0.6 V, -25 C the slave search takes 20 rounds against 13 and 15 for the master's, in runs three to four times as long, and at the slow corner the bench uses 96 % of its 160,000 time points. No test holds the slave search to a count of rounds.
+- The searches at ss, 0.6 V, -25 C end on brackets of 1.1e-17 to 1.7e-17 s, as the smallest offset asks (at most 2.15e-17 s). In a trial with breakpoints every two FO4 / 8 over the D edge, runs 1.5e-17 s apart came out of order, so the outcome's order there has little to spare. No test holds a cell to its order at that depth.
 
 ## block.test
 
