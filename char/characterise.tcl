@@ -46,6 +46,10 @@ namespace eval char {
     variable interpolations 3          ;# most steps from the margins before halving only
     variable usable_margin 0.8         ;# share of half the swing within which a margin is used
     variable pace_gap 1.8              ;# steps between pacing corners
+
+    # RESTART
+    variable restart_reach 20          ;# ps past the guess within which a trial restarts
+    variable restart_lead 10e-12       ;# s between the snapshot and the data ramp of the reach
 }
 
 # CORNERS
@@ -487,7 +491,13 @@ proc char::sequence_deck {title subckt corner netlist cell events points} {
             lappend lines {*}[pacing $index "{t$index+pace_off}" "{pace_gap}" "{4*pace_gap}" "{pace_count}"]
         }
     }
-    lappend lines ".option $options klu" "" ".control"
+    # Only the vectors that the measures read are kept. On a CK-to-Q point at 180 fF (15 607
+    # time points) this took 55 MB down to 18 MB and some 10 % off the CPU time.
+    set kept [list "v([node $output])" "i(vvdd)" "i(vload)"]
+    foreach input [cells::pins $cell input] {
+        lappend kept "v([node $input])" "i(vin_[node $input])"
+    }
+    lappend lines ".save [join $kept]" ".option $options klu" "" ".control"
 
     # Grid points
     set half [spice::number [expr {0.5 * $vdd}]]
@@ -703,11 +713,12 @@ proc char::search_control {run reference trial low high guess width rounds bisec
 }
 
 # Pilot trials (pilot_run) search from the guess, and the search that counts (run) starts
-# pilot_width either side of their entry
-proc char::pilot_search {pilot_run run pilot_reference reference trial low high guess width rounds bisections} {
+# pilot_width either side of their entry. between runs after the pilot trials, with their
+# entry in pilot_high.
+proc char::pilot_search {pilot_run run pilot_reference reference trial low high guess width rounds bisections {between {}}} {
     variable pilot_width
     return [list {*}[search_control $pilot_run $pilot_reference $trial $low $high $guess $width $rounds $bisections] \
-        {set pilot_high = $high} {set pilots = $trials} \
+        {set pilot_high = $high} {set pilots = $trials} {*}$between \
         {*}[search_control $run $reference $trial $low $high {$pilot_high} $pilot_width \
             [search_rounds $low $high $pilot_width] $bisections]]
 }
@@ -764,6 +775,135 @@ proc char::ramp_step {ramp} {
     return [expr {min($most_step, max($least_step, $ramp / 25.0))}]
 }
 
+# RESTART
+# A time of the constraint decks as ngspice sees it, less the start of a restarted trial
+proc char::shifted {time} {
+    return "{[spice::number $time]-shift}"
+}
+
+# Nodes of a subcircuit other than its ports and ground, in lower case as ngspice names them
+proc char::inner_nodes {subckt} {
+    set ports [lmap pin [spice::subckt_pins $subckt] {string tolower $pin}]
+    set nodes {}
+    foreach line [lrange $subckt 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string match {[*.]*} [lindex $words 0]]} continue
+        set names [lmap word $words {
+            if {[string first = $word] >= 0} break
+            set word
+        }]
+        switch -- [string toupper [string index [lindex $words 0] 0]] {
+            R - C {
+                set count 2
+            }
+            M {
+                set count 4
+            }
+            X {
+                set count [expr {[llength $names] - 2}]
+            }
+            default {
+                error "element [lindex $words 0] of the subcircuit is not handled, so its nodes are not known"
+            }
+        }
+        if {$count < 1 || [llength $names] < $count + 1} {
+            error "element [lindex $words 0] of the subcircuit has too few nodes: '$line'"
+        }
+        foreach name [lrange $names 1 $count] {
+            set name [string tolower $name]
+            if {$name ni $ports && $name ne "0" && $name ni $nodes} {
+                lappend nodes $name
+            }
+        }
+    }
+    return $nodes
+}
+
+# Deck lines that start every node in nodes from the operating point (op_N) or from the
+# snapshot (snap_N), as the parameter restart selects. Device nodes inside the models get
+# none, so each trial solves them in its initial operating point (.ic without uic).
+proc char::initial_conditions {nodes} {
+    set lines {}
+    set index 0
+    foreach vector $nodes {
+        incr index
+        lappend lines ".param op_$index=0 snap_$index=0" ".ic v($vector)={(1-restart)*op_$index+restart*snap_$index}"
+    }
+    return $lines
+}
+
+# Control lines that solve the operating point at 0 and hold every node at it from then on.
+# A standalone op ignores .ic. Its values have six digits, which moved Q's crossing by
+# 0.001 ps in a trial against the unclamped start.
+proc char::operating_point {nodes} {
+    set lines [list op]
+    set index 0
+    foreach vector $nodes {
+        incr index
+        lappend lines "let value = v($vector)" "alterparam op_$index = \$&value"
+    }
+    lappend lines "destroy all" reset "set mode = 0" "set shift = 0"
+    return $lines
+}
+
+# Control lines that set up one trial. corners are the time and level of each corner of the
+# data source, as control expressions. A trial sets them by alter, not alterparam, because
+# each reset sets up the whole circuit again, some 0.2 s, so only a change between the
+# operating point and the snapshot resets. With a relation (le or ge) the trial
+# restarts from the snapshot when its offset has that relation to the limit.
+proc char::trial_start {corners source relation} {
+    set lines [list {set want = 0}]
+    if {$relation ne ""} {
+        lappend lines "if \$offset $relation \$limit" {set want = 1} {let count = $restarts + 1} \
+            {set restarts = "$&count"} end
+    }
+    lappend lines {if $want ne $mode} {set mode = $want} {alterparam restart = $want} {set shift = 0} \
+        {if $want eq 1} {set shift = $snapshot} end {alterparam shift = $shift} reset end \
+        "let wave = vector([llength $corners])"
+    set index 0
+    foreach {time level} $corners {
+        lappend lines "let wave\[$index\] = $time - \$shift" "let wave\[[expr {$index + 1}]\] = $level"
+        incr index 2
+    }
+    lappend lines "alter @$source\[pwl\] = wave"
+    return $lines
+}
+
+# The trials of one entry are the same until D starts to move. These control lines run that
+# common start once, at the step in timing, up to restart_lead before D's ramp at
+# restart_reach past the guess on the passing side, and keep every node voltage at its end.
+# A trial whose ramp starts no earlier (limit) then restarts there. The snapshot lies on a
+# whole ps, and at least restart_lead before the 50 % point of CK, so that the reference
+# still sees the edge. If ngspice gives up on the start, every trial runs from 0.
+proc char::snapshot {kind timing nodes guess opening} {
+    variable restart_reach
+    variable restart_lead
+    dict with timing {}
+    set lead [spice::number $restart_lead]
+    set early [spice::number [expr {$edge - $data_ramp / 2}]]
+    if {$kind eq "setup"} {
+        set lines [list "let limit = $guess + $restart_reach" "if limit gt $high" "let limit = $high" end \
+            {set limit = "$&limit"} "let at = $early - \$limit * 1e-12 - $lead"]
+        set none [expr {$low - 1}]
+    } else {
+        set lines [list "let limit = $guess - $restart_reach" "if limit lt $low" "let limit = $low" end \
+            {set limit = "$&limit"} "let at = $early + \$limit * 1e-12 - $lead"]
+        set none [expr {$high + 1}]
+    }
+    set latest [spice::number [expr {$edge - $restart_lead}]]
+    lappend lines "if at gt $latest" "let at = $latest" end {let at = floor(at * 1e12) * 1e-12} {set snapshot = "$&at"} \
+        {set offset = $limit} {*}$opening "tran [spice::number $step] \$snapshot 0 [spice::number $step]" \
+        {let count = $snapshots + 1} {set snapshots = "$&count"} \
+        {let last = time[length(time) - 1]} {if last lt ($snapshot - 1e-15)} "set limit = $none" else
+    set index 0
+    foreach vector $nodes {
+        incr index
+        lappend lines "let value = v($vector)\[length(time) - 1\]" "alterparam snap_$index = \$&value"
+    }
+    lappend lines end "destroy all"
+    return $lines
+}
+
 # One run finds one table entry. constraint holds kind (setup or hold), rises (of D),
 # data_slew and clock_slew (ns), and guess (ps), from the neighbouring entries, or empty.
 proc char::constraint_deck {name subckt corner netlist cell constraint} {
@@ -789,6 +929,7 @@ proc char::constraint_deck {name subckt corner netlist cell constraint} {
 
     # Q holds the opposite of the value it must take at the clock edge. For setup D moves
     # to that value before the edge, for hold D holds it and leaves it after the edge.
+    # Every time is less the parameter shift, which is 0 unless a trial restarts.
     set captured [expr {$kind eq "setup" ? $rises : !$rises}]
     set level [list 0 "{vdd}"]
     set stored [lindex $level [expr {!$captured}]]
@@ -796,67 +937,88 @@ proc char::constraint_deck {name subckt corner netlist cell constraint} {
     set early [spice::number [expr {$edge - $data_ramp / 2}]]
     set late [spice::number [expr {$edge + $data_ramp / 2}]]
     if {$kind eq "setup"} {
-        set wave "0 $stored {$early-offset*1e-12} $stored {$late-offset*1e-12} $new"
+        set wave "{0-shift} $stored {$early-offset*1e-12-shift} $stored {$late-offset*1e-12-shift} $new"
     } else {
-        set wave "0 $stored [spice::number $free] $stored [spice::number [expr {$free + $fast_ramp}]] $new\
-            {$early+offset*1e-12} $new {$late+offset*1e-12} $stored"
+        set wave "{0-shift} $stored [shifted $free] $stored [shifted [expr {$free + $fast_ramp}]] $new\
+            {$early+offset*1e-12-shift} $new {$late+offset*1e-12-shift} $stored"
     }
-    set clock_wave [list 0 0 [spice::number $start] 0 [spice::number [expr {$start + $fast_ramp}]] "{vdd}" \
-        [spice::number $fall] "{vdd}" [spice::number [expr {$fall + $fast_ramp}]] 0 \
-        [spice::number [expr {$edge - $clock_ramp / 2}]] 0 [spice::number [expr {$edge + $clock_ramp / 2}]] "{vdd}"]
+    set clock_start [expr {$edge - $clock_ramp / 2}]
+    set clock_wave [list "{0-shift}" 0 [shifted $start] 0 [shifted [expr {$start + $fast_ramp}]] "{vdd}" \
+        [shifted $fall] "{vdd}" [shifted [expr {$fall + $fast_ramp}]] 0 \
+        [shifted $clock_start] 0 [shifted [expr {$edge + $clock_ramp / 2}]] "{vdd}"]
 
     # Sources and load
     set title "$name, $kind of $data [expr {$rises ? "rising" : "falling"}] to $clock rising,\
         data slew [dict get $constraint data_slew] ns, clock slew [dict get $constraint clock_slew] ns"
     set lines [header $title $corner $netlist]
-    lappend lines ".param vdd=[spice::number $vdd] offset=0" "VVDD vdd 0 {vdd}" "VVSS vss 0 0" \
+    lappend lines ".param vdd=[spice::number $vdd] offset=0 shift=0 restart=0" "VVDD vdd 0 {vdd}" "VVSS vss 0 0" \
         "VIN_[string toupper $clock] [node $clock] 0 PWL([join $clock_wave])" \
         "VIN_[string toupper $data] [node $data] 0 PWL($wave)"
     set nets [nets $pins]
     lappend lines [spice::instance DUT $cell_name $pins $nets] \
-        "CLOAD [node $output] 0 [spice::number [expr {$constraint_load * 1e-12}]]" \
-        ".option $options klu" "" ".control" "set retries = 0"
+        "CLOAD [node $output] 0 [spice::number [expr {$constraint_load * 1e-12}]]"
+
+    # Every node of the cell and Q start from the operating point or from the snapshot
+    set nodes [concat [lmap inner [inner_nodes $subckt] {string cat xdut. $inner}] [node $output]]
+    lappend lines {*}[initial_conditions $nodes] ".option $options klu" "" ".control" "set retries = 0" \
+        "set restarts = 0" "set snapshots = 0" "set limit = [expr {$kind eq "setup" ? $low - 1 : $high + 1}]" \
+        {*}[operating_point $nodes]
+
+    # D's corners as control expressions of the offset, in the order of the deck's wave
+    set vdd_value [spice::number $vdd]
+    set stored_value [expr {$captured ? 0 : $vdd_value}]
+    set new_value [expr {$captured ? $vdd_value : 0}]
+    if {$kind eq "setup"} {
+        set corners [list 0 $stored_value "$early - \$offset * 1e-12" $stored_value "$late - \$offset * 1e-12" $new_value]
+    } else {
+        set corners [list 0 $stored_value [spice::number $free] $stored_value [spice::number [expr {$free + $fast_ramp}]] \
+            $new_value "$early + \$offset * 1e-12" $new_value "$late + \$offset * 1e-12" $stored_value]
+    }
+    set source vin_[node $data]
+    set full_start [trial_start $corners $source ""]
+    set restart_start [trial_start $corners $source [expr {$kind eq "setup" ? "le" : "ge"}]]
 
     # Q is watched until observe after the clock ramp, and for hold also after D's ramp.
     # ngspice can give up on a trial at a breakpoint (timestep too small, some 1e-24 s),
     # so such a trial runs once more with a largest step 20 % smaller.
     set out [node $output]
     set settled [spice::number [expr {$edge + $clock_ramp / 2 + $observe}]]
-    set run {}
-    if {$kind eq "setup"} {
-        lappend run "let finish = $settled"
-    } else {
-        lappend run "let finish = [spice::number [expr {$edge + $data_ramp / 2 + $observe}]] + \$offset * 1e-12" \
-            "if finish lt $settled" "let finish = $settled" end
-    }
-    lappend run {set finish = "$&finish"}
-    set pilot_run $run
     foreach name {run pilot_run} largest [list $step $pilot_step] {
+        set $name $restart_start
+        if {$kind eq "setup"} {
+            lappend $name "let finish = $settled"
+        } else {
+            lappend $name "let finish = [spice::number [expr {$edge + $data_ramp / 2 + $observe}]] + \$offset * 1e-12" \
+                "if finish lt $settled" "let finish = $settled" end
+        }
         set retry [spice::number [expr {0.8 * $largest}]]
-        lappend $name "let span = finish + [spice::number [expr {2 * $largest}]]" {set span = "$&span"} reset \
+        lappend $name {set finish = "$&finish"} {let stop = finish - $shift} {set stop = "$&stop"} \
+            "let span = stop + [spice::number [expr {2 * $largest}]]" {set span = "$&span"} \
             "tran [spice::number $largest] \$span 0 [spice::number $largest]" \
             {let last = time[length(time) - 1]} \
-            {if last lt $finish} \
+            {if last lt $stop} \
             {let count = $retries + 1} {set retries = "$&count"} \
-            reset "tran $retry \$span 0 $retry" end
+            "tran $retry \$span 0 $retry" end
     }
 
-    # Q must cross 50 % by the pushed-out time and stay on the captured side to the end
+    # Q must cross 50 % by the pushed-out time and stay on the captured side to the end.
+    # The first rise of CK after the clock ramp starts is the edge, with or without restart.
     set half [spice::number [expr {0.5 * $vdd}]]
     set edge_name [expr {$captured ? "rise" : "fall"}]
-    set reference [list \
-        "meas tran reference trig v([node $clock]) val=$half rise=2 targ v($out) val=$half $edge_name=1\
-            td=[spice::number [expr {$edge - $clock_ramp / 2}]]" \
+    set reference [list "let from = [spice::number $clock_start] - \$shift" "if from lt 0" "let from = 0" end \
+        {set from = "$&from"} \
+        "meas tran reference trig v([node $clock]) val=$half rise=1 td=\$from targ v($out) val=$half $edge_name=1 td=\$from" \
         "let check = [spice::number $edge] + [spice::number $push_out] * reference" \
         {set check = "$&check"}]
+    set trial [list {let from = $check - $shift} {set from = "$&from"}]
     if {$captured} {
-        set trial [list "meas tran worst min v($out) from=\$check to=\$finish" "meas tran final find v($out) at=\$finish" \
+        lappend trial "meas tran worst min v($out) from=\$from to=\$stop" "meas tran final find v($out) at=\$stop" \
             "let pass = (worst gt $half) and (final gt [spice::number [expr {$captured_level * $vdd}]])" \
-            "let margin = worst - $half"]
+            "let margin = worst - $half"
     } else {
-        set trial [list "meas tran worst max v($out) from=\$check to=\$finish" "meas tran final find v($out) at=\$finish" \
+        lappend trial "meas tran worst max v($out) from=\$from to=\$stop" "meas tran final find v($out) at=\$stop" \
             "let pass = (worst lt $half) and (final lt [spice::number [expr {(1 - $captured_level) * $vdd}]])" \
-            "let margin = $half - worst"]
+            "let margin = $half - worst"
     }
 
     # Near the edge Q is part way through its swing at the check, so the margin grows
@@ -865,15 +1027,25 @@ proc char::constraint_deck {name subckt corner netlist cell constraint} {
 
     # Below the largest step, pilot trials with a coarse step search from the neighbours' guess
     # first. Their entry is only the guess of the search that counts, which tries both ends of
-    # its bracket itself.
+    # its bracket itself. The pilot trials near the neighbours' guess restart from a snapshot
+    # at the pilot step, and the counted trials near the pilot entry from one at the full step.
     lassign [search_start $low $high [dict get $constraint guess]] guess width rounds
     set counted [concat $reference {{echo "RESULT reference $&reference"}}]
     if {$step < $most_step} {
-        lappend lines {*}[pilot_search $pilot_run $run $reference $counted $trial $low $high $guess $width $rounds $bisections]
+        if {$guess ne ""} {
+            lappend lines {*}[snapshot $kind [dict replace $timing step $pilot_step] $nodes $guess $full_start]
+        }
+        lappend lines {*}[pilot_search $pilot_run $run $reference $counted $trial $low $high $guess $width $rounds $bisections \
+            [snapshot $kind $timing $nodes {$pilot_high} $full_start]]
     } else {
-        lappend lines "set pilots = 0" {*}[search_control $run $counted $trial $low $high $guess $width $rounds $bisections]
+        lappend lines "set pilots = 0"
+        if {$guess ne ""} {
+            lappend lines {*}[snapshot $kind $timing $nodes $guess $full_start]
+        }
+        lappend lines {*}[search_control $run $counted $trial $low $high $guess $width $rounds $bisections]
     }
-    lappend lines {*}[search_results] {echo "RESULT pilots $pilots"} {echo "RESULT retries $retries"} .endc .end
+    lappend lines {*}[search_results] {echo "RESULT pilots $pilots"} {echo "RESULT retries $retries"} \
+        {echo "RESULT snapshots $snapshots"} {echo "RESULT restarts $restarts"} .endc .end
     return "[join $lines \n]\n"
 }
 
@@ -963,7 +1135,7 @@ proc char::sequential_jobs {name cell corner_name corner subckt netlist dir} {
                         family $name/$corner_name/$family wave [expr {$row + $column}] \
                         low [dict get $timing low] high [dict get $timing high] \
                         constraint $constraint subckt $subckt netlist $netlist corner_values $corner \
-                        dir [file join $dir $label] names [concat reference [bisection_names] pilots retries]]]
+                        dir [file join $dir $label] names [concat reference [bisection_names] pilots retries snapshots restarts]]]
                     incr column
                 }
                 incr row
@@ -1529,7 +1701,7 @@ proc char::analyses {jobs results} {
             }
             constraint {
                 set values [dict get $results [dict get $job name]]
-                incr count [expr {[dict get $values trials] + [dict get $values pilots]}]
+                incr count [expr {[dict get $values trials] + [dict get $values pilots] + [dict get $values snapshots]}]
             }
         }
     }

@@ -478,7 +478,7 @@ library (epochsync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.132, -0.11, -0.126", \
+            "-0.133, -0.11, -0.126", \
             "-0.289, -0.249, -0.269", \
             "-0.761, -0.699, -0.71" \
           );

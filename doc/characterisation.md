@@ -24,7 +24,7 @@ Each input pin has max_transition at the largest slew and each output max_capaci
 
 ## Runs
 
-One ngspice run covers the whole grid of one arc in one side state at one corner, and a second run per cell and corner solves the leakage of every input state in one operating point. Each run has its own folder under build/char/CELL/CORNER, and the runs share the worker pool in tools/ngspice.tcl with the sizing bench, one thread each, as many at once as `nproc` gives. A run that fails, or a measure that is missing or not a number, stops `make lib` with the path of its deck. At the end the characteriser prints its runs, its transient analyses with the pilot trials of setup and hold among them, its wall time and its CPU time. The CPU time is that of the characteriser and every ngspice run it waited for.
+One ngspice run covers the whole grid of one arc in one side state at one corner, and a second run per cell and corner solves the leakage of every input state in one operating point. Each run has its own folder under build/char/CELL/CORNER, and the runs share the worker pool in tools/ngspice.tcl with the sizing bench, one thread each, as many at once as `nproc` gives. A run that fails, or a measure that is missing or not a number, stops `make lib` with the path of its deck. At the end the characteriser prints its runs, its transient analyses with the pilot trials and snapshot runs of setup and hold among them, its wall time and its CPU time. The CPU time is that of the characteriser and every ngspice run it waited for.
 
 The setup and hold runs of a flip-flop start from the entries of their neighbours (Setup and hold), so they go in waves, each after the runs it starts from. Every other run is in the first wave.
 
@@ -121,7 +121,13 @@ Each trial also gives a margin, how far Q lies past 50 % at the check towards th
 
 Where the data or the clock has the fastest slew, the step is 1.24 ps instead of 4 ps, and a trial costs two to three times as much. There the search runs twice. Pilot trials with a largest step of 10 ps first search from the neighbours' guess as above. Their entry is then the guess of the search that counts, which runs at the full step, starts 1 ps either side of it and widens as above. Both ends of its final bracket are tried at the full step, so the entry is the same as without pilots whenever passing grows with the offset, and a poor pilot entry costs trials but cannot change the result. The reference is that of the search that counts. For the setup of D rising at typ with both slews 18.6 ps, the whole search at a largest step of 10, 20 and 40 ps ended at 124, 121 and 106 ps against 126 ps, with 184, 120 and 98 time points a trial against 1237. We took 10 ps. Where the step is 4 ps already, pilots do not pay. The setup of D rising at typ with both slews 329.4 ps took 4099 time points with pilots against 3994 without, so those runs have none.
 
-The reader fails the run, with its own message, when the far end fails or the near end passes when it is tried (the bracket does not hold the edge), when the final bracket is wider than 1 ps, when the edge lies at either end of the bracket, and when a result is missing or not a number. ngspice can abandon a trial with "timestep too small" at a breakpoint of D. This happened once in an earlier form of these decks (typ, setup of D falling at the fastest slews, remaining step 1.6e-24 s), and its missing result was read as a fail. Such a trial now runs once more with a largest step 20 % smaller, and the run reports how many trials needed that. The run also reports its pilot trials, and a missing or garbled count fails it like any other result.
+Every trial of one entry is the same until D begins to move, so that common start is run once and kept. After the pilot trials, a snapshot run takes the trial 20 ps past the pilot entry on the passing side (above it for setup, below it for hold), stops it 10 ps before its D ramp, on a whole picosecond and at least 10 ps before the 50 % point of CK, and keeps the voltage of every node of the cell and of Q. Each counted trial whose D ramp starts no earlier restarts there. Its sources are moved back by the snapshot time, since every PWL time in the deck is less a parameter shift, and .ic holds every node at its snapshot voltage while ngspice solves the initial operating point. That operating point also sets the nodes inside the PSP models, which .ic cannot name. A trial further out, and the far end of a setup search, start at 0 as before, from the deck's own operating point held by .ic. The far end of a hold search lies on the passing side and restarts as well. Its reference is the first rise of CK after the clock ramp starts, which is the same crossing with and without restart. The pilot trials restart in the same way from a snapshot at their own step, taken from the neighbours' guess before they begin. Runs without pilot trials take their snapshot from the neighbours' guess. A first entry of a table has no guess, so only its counted trials restart.
+
+We checked the restart on the setup of D rising at typ with both slews 18.6 ps, against the same trials from 0. From a snapshot at 0.75 ns, trials at 120 to 155 ps crossed 50 % within 0.0005 ps of the trials from 0, in 621 time points against 1238. With the snapshot rounded to the six digits that the control language passes on, the crossings stayed within 0.0005 ps as well. With uic instead of an operating point the crossing moved by up to 3.7 ps, because the nodes inside the models then start at 0. The operating point held at six digits moved the crossing by at most 0.001 ps.
+
+A trial sets D's waveform with alter rather than alterparam, because a reset sets up the whole circuit again, model cards included. Twenty resets, each with a one-step transient, took 4.5 to 4.9 s of CPU, and the same with alter 1.2 to 1.8 s. Only a change between the operating point and the snapshot resets. On the same time points, a trial after alter and one after a reset differed by 1.2e-13 V at most.
+
+The reader fails the run, with its own message, when the far end fails or the near end passes when it is tried (the bracket does not hold the edge), when the final bracket is wider than 1 ps, when the edge lies at either end of the bracket, and when a result is missing or not a number. ngspice can abandon a trial with "timestep too small" at a breakpoint of D. This happened once in an earlier form of these decks (typ, setup of D falling at the fastest slews, remaining step 1.6e-24 s), and its missing result was read as a fail. Such a trial now runs once more with a largest step 20 % smaller, and the run reports how many trials needed that. The run also reports its pilot trials, its snapshot runs and its restarted trials, and a missing or garbled count fails it like any other result.
 
 Near the edge the CK-to-Q grows gradually before capture fails. The sweep of the second opinion below (typ, data and clock slew 18.6 ps, 1 fF) shows it.
 
@@ -155,7 +161,7 @@ The inverter and the buffer have opposite senses and opposite leaking states, so
 
 The characteriser also refuses, before any run, a netlist port that is neither a pin of the cell table nor a supply (it would be left floating), a function with operands side by side, and a corner name given twice.
 
-For flip-flops the cell table check refuses an arc of an unknown type, a clock that is not an input, a state set from no input or from the clock, and a sequential arc in a combinational cell or the reverse. tests/char.test runs the control loop of the search in ngspice on a source whose level is the offset. Without a guess the edges lie inside the bracket, below it, above it and beside its far end. With a guess they lie inside the first bracket, on each of its ends, just past each end, far below and far above, and below the near end, and each case checks the entry and the number of trials. With a margin that grows with the offset the search reaches the same entries in fewer trials, and it ignores a margin that disagrees with the verdict and follows a skewed one only three times. For the pilot trials the source moves the edge they see. The counted search reaches the true edge when the pilots find it, when they miss by 1 ps or by 2 ps in either direction, and when they miss the bracket above or below, and it stops with the reader's message when its far end fails. The guess from the neighbours is checked at each kind of table position, with a neighbour missing and one not a number, and a guess outside the bracket starts just inside the nearer end. The test gives the reader brackets just past 1 ps wide, logs with a result missing or garbled, and fake results for every run of ep_jamb_dff, to see each constraint entry land at its own index point. For the pacing it checks the step of a ramp just inside and past 1 and 4 ps, the number of pulses just past a whole number, which runs are paced, and, in ngspice, that no step between the corners of a pacing train is longer than the step asked for.
+For flip-flops the cell table check refuses an arc of an unknown type, a clock that is not an input, a state set from no input or from the clock, and a sequential arc in a combinational cell or the reverse. tests/char.test runs the control loop of the search in ngspice on a source whose level is the offset. Without a guess the edges lie inside the bracket, below it, above it and beside its far end. With a guess they lie inside the first bracket, on each of its ends, just past each end, far below and far above, and below the near end, and each case checks the entry and the number of trials. With a margin that grows with the offset the search reaches the same entries in fewer trials, and it ignores a margin that disagrees with the verdict and follows a skewed one only three times. For the pilot trials the source moves the edge they see. The counted search reaches the true edge when the pilots find it, when they miss by 1 ps or by 2 ps in either direction, and when they miss the bracket above or below, and it stops with the reader's message when its far end fails. The guess from the neighbours is checked at each kind of table position, with a neighbour missing and one not a number, and a guess outside the bracket starts just inside the nearer end. The test gives the reader brackets just past 1 ps wide, logs with a result missing or garbled, and fake results for every run of ep_jamb_dff, to see each constraint entry land at its own index point. For the pacing it checks the step of a ramp just inside and past 1 and 4 ps, the number of pulses just past a whole number, which runs are paced, and, in ngspice, that no step between the corners of a pacing train is longer than the step asked for. For the restart it lists the inner nodes of a small subcircuit and refuses an element whose nodes it does not know and one with too few nodes. In ngspice, on an RC chain, a setup and a hold trial at the limit restart and end within 0.01 ps of the same trial from 0, and a trial 1 ps past the limit runs from 0. The limit stops at the far end, and the snapshot 10 ps before the clock's midpoint. The decks restart the pilot trials from a snapshot at their step before them and the counted trials from one at the full step after them, and restart nothing without a guess at the largest step. The CK-to-Q and input decks save the output, every input, the supply and the load, and every vector their measures read is among them.
 
 ### Second opinion
 
@@ -230,6 +236,12 @@ The budget is 15 CPU-minutes for one flip-flop at both corners and 1 CPU-minute 
 | ep_jamb_dff | committed | the same with `-jobs 4` | 86 | 1016 | 3822 s | 991 s |
 | ep_jamb_dff | neighbour search | the same with `-jobs 4` | 86 | 673 | 2548 s | 735 s |
 | ep_jamb_dff | pilot trials | the same with `-jobs 4`, output and run folders in a scratch folder | 86 | 876 | 2007 s | 532 s |
+| ep_jamb_dff | pilot trials, measured again | `tclsh char/characterise.tcl -cells ep_jamb_dff -jobs 4 -runs SCRATCH/runs -out SCRATCH/lib` | 86 | 876 | 2147 s | 585 s |
+| ep_jamb_dff | pilot trials | the same through a wrapper that calls char::main and records the CPU time of each ngspice run | 86 | 876 | 2273 s | 606 s |
+| ep_jamb_dff | restart of the counted trials, alter | the same through that wrapper | 86 | 944 | 1643 s | 460 s |
+| ep_jamb_dff | restart of the pilot trials as well, saved vectors cut in the CK-to-Q and input runs | the same through that wrapper | 86 | 976 | 1435 s | 382 s |
+| ep_jamb_dff | the same (final) | the same command | 86 | 976 | 1590 s | 420 s |
+| ep_jamb_dff | pilot trials | the same command from a copy of the committed scripts, straight after the row above | 86 | 876 | 1585 s | 416 s |
 | ep_inv_x1 | committed | `tclsh char/characterise.tcl -cells ep_inv_x1 -jobs 4` | 4 | 50 | 16.2 s | 8.2 s |
 | ep_inv_x1 | neighbour search | the same | 4 | 50 | 17.4 s | 8.7 s |
 | ep_nand2_x1 | committed | `tclsh char/characterise.tcl -cells ep_nand2_x1 -jobs 4`, twice | 6 | 100 | 62.5 s, 64.2 s | 17.2 s, 17.0 s |
@@ -263,6 +275,48 @@ The full library run changed the committed Liberty as below, by `tclsh char/lib_
 | ep_jamb_dff | pin capacitance and leakage | none | none |
 
 With pilot trials, `make lib` wrote both Liberty files byte for byte equal to the ones in lib/ that the table above describes, so `tclsh char/lib_change.tcl` reports a change of 0 for every cell and kind, and lib/ and verilog/ stay as they are.
+
+#### Restart from a snapshot
+
+The flip-flop is still over its budget, at 1.8 to 1.9 times it. The last rows of the table above are the same command with the final and the committed code, one straight after the other, at 1590 s and 1585 s of CPU. On this machine, the same decks took 20 to 30 % more or less CPU from one run to the next while other benches came and went (the committed code took 2147, 2273 and 1585 s), so runs at different times cannot show the gain. We therefore ran the decks of those two runs again, in pairs, four ngspice runs at a time, alternating committed and final decks, with a wrapper that reads the CPU time of each ngspice child as the pool closes it.
+
+| Runs | Count | Committed | Final |
+|---|---|---|---|
+| CK to Q | 10 | 581 s | 564 s |
+| inputs | 2 | 134 s | 116 s |
+| setup and hold | 72 | 1460 s | 1029 s |
+| leakage | 2 | 4 s | 4 s |
+| total | 86 | 2180 s | 1712 s |
+
+The final code takes 21 % less CPU than the committed code under the same load, and 30 % less in the setup and hold runs. callgrind counted 32 % fewer instructions for one entry (setup of D rising at typ, both slews 329.4 ps). The time points of the whole run fell from 1 227 373 to 993 724, and in the setup and hold runs they split as below.
+
+| Trials | Committed: trials, time points | Final: trials, time points |
+|---|---|---|
+| pilot trials | 412, 120 516 | 410, 92 118, and 32 snapshot runs of 4882 |
+| far end of the counted search | 72, 142 840 | 72, 115 484 |
+| other counted trials | 332, 518 881 | 330, 281 519, and 72 snapshot runs of 54 513 |
+
+Of the 812 pilot and counted trials, 566 restarted. CPU falls less than the time points, because the part before D moves is the quiet part. In one counted trial of the setup of D rising at typ with both slews 18.6 ps (offset 155 ps), it took 655 of 1238 time points but 0.89 of 2.28 s of analysis time. A pilot trial at 10 ps took 185 time points and 0.4 s.
+
+What we tried, and what came of it:
+
+- Restart of the counted trials from a snapshot (Setup and hold) took the time points of the setup and hold runs from 782 237 to 572 979. Kept.
+- alter in place of alterparam and reset saves about 0.18 s per trial, by the figure under Setup and hold. Kept.
+- Restart of the pilot trials from a snapshot at the pilot step took a further 24 391 time points off. Kept.
+- Saving only the measured vectors in the CK-to-Q and input runs took a point at 180 fF from 23.4, 22.4 and 25.4 s to 20.9, 20.9 and 15.6 s of CPU in three paired runs, with the same results to the last digit. callgrind counted 0.3 % fewer instructions on a shorter run, so the gain lies in memory traffic (55 MB against 18 MB). Kept. In a constraint run, two paired runs gave 4.3 and 6.0 s without against 5.7 and 4.5 s with, which is within the noise, and the snapshot needs every node, so the constraint decks save everything.
+- Sharing the far-end trial between entries was dropped, because no two entries see the same reference. constraint_timing places the clock edge after the clock-in by an amount that depends on the data slew as well, and the flop has not settled by then (the first list above). Within one entry, the far end of a hold search restarts from the snapshot.
+- Ending a failing trial early was not done. `stop when time > T` in ngspice inserts a breakpoint at T (83 against 79 time points on an RC test), which changes the steps before the decision. A condition on Q alone cannot tell the check time, because Q sits on the failing side from the start of every trial. An unconnected B source that steps at the check would serve as the gate, since it left Q and two inner nodes of a trial unchanged to 15 digits. The search path stays the same only if a trial also ends where its margin is unusable, with Q more than 80 % of half the swing on the failing side. In the one entry we probed (hold of D rising at slow, fastest slews) the margin changed by some 38 mV per ps near the edge, so a counted trial would have to lie some 12 ps or more below the edge to end early, and most counted trials lie closer. We did not implement it.
+
+The CK-to-Q and input runs take 680 s of the 1712 s above, three quarters of the budget, and they have no common part to restart. Every point has its own load, and its window lengths differ from the clock-in on, while the first list above rules out coarser steps and shorter windows. The setup and hold runs would have to come down from 1029 s to about 220 s. Their far-end trials alone, which run in full for setup, hold a fifth of their time points.
+
+Only the hold of D rising at the fastest slews at slow moved, by 1 ps, the entry that moved the other way when KLU replaced Sparse. `tclsh char/lib_change.tcl` of the committed Liberty, reduced to ep_jamb_dff, against the output of the final run gave:
+
+| Cell | Kind | Largest relative change at typ | at slow |
+|---|---|---|---|
+| ep_jamb_dff | delay, transition, internal energy, pin capacitance, leakage | none | none |
+| ep_jamb_dff | setup and hold | none | -0.75 %, -1 ps (hold of D rising, data and clock slew 18.6 ps, -0.132 to -0.133 ns) |
+
+The typical file came out byte for byte equal to the committed one. `make views` on all four cells (96 runs, 1126 transient analyses, eight workers, 1936 s of CPU of which the characteriser printed 1928 s, 331 s in all, alone on the machine) wrote the same Liberty, so lib/ now holds that one entry at -0.133 ns, and verilog/ is unchanged.
 
 ## Not yet characterised
 

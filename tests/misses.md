@@ -8,7 +8,12 @@ There are no known misses. The HR.5 blocks that the test writes (two rows, an em
 
 ## char.test, crosscheck.test, liberty.test, compare.test, lib_change.test, ngspice.test and sizing.test
 
-There are no known misses. The switch-level cells of tests/cases/char/ideal meet their hand figures within the tolerances that doc/characterisation.md gives. Two weaknesses are not cases. The characterisation of ep_jamb_dff at both corners still takes 2007 s of CPU with four workers, 2.2 times its budget of 15 CPU-minutes, because its CK-to-Q and input runs and its counted constraint trials at the fastest slews each run at a step of 4 ps or finer throughout (Characterisation, Cost). No test holds a count for it. The search for setup and hold gives the same entry as a bisection of the full bracket only where passing grows with the offset, which the tests show on sources that do so but nothing checks on the cell itself, beyond the comparison of the full library with the committed one.
+There are no known misses. The switch-level cells of tests/cases/char/ideal meet their hand figures within the tolerances that doc/characterisation.md gives. Four weaknesses are not cases.
+
+- The characterisation of ep_jamb_dff at both corners still takes about 1600 to 1700 s of CPU with four workers, 1.8 to 1.9 times its budget of 15 CPU-minutes. Its CK-to-Q and input runs alone take about 680 s, and its counted constraint trials at the fastest slews run at a step of 1.24 ps (Characterisation, Cost). No test holds a count for it.
+- The search for setup and hold gives the same entry as a bisection of the full bracket only where passing grows with the offset, which the tests show on sources that do so but nothing checks on the cell itself, beyond the comparison of the full library with the committed one.
+- If ngspice gives up on the snapshot run of an entry, every trial of that entry runs from time 0. The entry stays correct and only costs more, and the run's count of restarted trials shows it, but nothing fails or warns.
+- The hold of D rising at the fastest slews at slow lies on a picosecond boundary. It moved by 1 ps when KLU replaced Sparse and by 1 ps back with the restart, so any change of the integration may move it again.
 
 ## meta.test and mtbf.test
 
