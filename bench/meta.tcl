@@ -312,7 +312,7 @@ proc meta::preset_names {settings} {
 # At 0.6 V and -25 C a step of two FO4 over the D edge let the implicit step put the master
 # on its other side in one step. The D window's breakpoints lie on multiples of its interval
 # counted from time 0, not from D, because ngspice's first step after a breakpoint follows
-# the step before it, and with breakpoints fixed to D, runs 1e-13 s apart took different
+# the step before it, and with breakpoints fixed to D, runs 6.6e-13 s apart took different
 # steps over the write and came out of order. On fixed multiples, runs whose window starts
 # at the same multiple take the same steps throughout. The CK windows follow the edge, which
 # every run of a condition shares, and D points within half an interval of the first CK

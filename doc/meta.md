@@ -30,7 +30,7 @@ The write is complete only when both nodes have moved. At 0.6 V the taken node f
 
 Where tau_ss is far above the gate delays, a step of tau_ss / 50 no longer resolves the cell's own edges. The bench therefore measures FO4 before anything else. Where FO4 / 8 is the smaller, it puts a breakpoint every two FO4 / 8 from just before each CK ramp to 16 FO4 after it, through a PWL source that drives nothing. ngspice starts again from a tenth of the interval after each breakpoint, so no step there exceeds FO4 / 8. The CK breakpoints follow the edge, which every run of a condition shares.
 
-The D edge needs the same care at ss, 0.6 V, -25 C, where tau_ss is about 100 FO4 and the step is two FO4. When DN rises, the reset stacks pull B down within a few FO4 while the pair pushes back, and with one step over that fight the implicit step put the master on its other side at once in some runs and not in others 1e-17 s away. The search then closed on a jump with no metastability at all (every run decided within half a CK-to-Q of the edge), and a delay run 2.1 ns before that point fell back. Where FO4 / 2 is under tau_ss / 50, breakpoints two FO4 / 2 apart therefore cover the D ramp and 16 FO4 after it. They lie on whole multiples of their interval counted from time 0, not from D, because ngspice's first step after a breakpoint follows the step before it: with breakpoints fixed to D, runs some 1e-13 s apart took different steps over the write and came out of order. On fixed multiples, runs whose window starts at the same multiple take the same steps throughout, and D moves smoothly over them, as over the coarse steps. D breakpoints within half an interval of the first CK window are left out. FO4 / 2 over the D edge kept every run in order, and FO4 / 8 there took 47 % more time points (212,676 against 144,879) in the trial runs of the next section. Only ss, 0.6 V, -25 C has FO4 / 2 under tau_ss / 50 on ep_jamb_dff, so the decks of the other conditions are unchanged.
+The D edge needs the same care at ss, 0.6 V, -25 C, where tau_ss is about 100 FO4 and the step is two FO4. When DN rises, the reset stacks pull B down within a few FO4 while the pair pushes back, and with one step over that fight the implicit step put the master on its other side at once in some runs and not in others 7.5e-21 s away. The search then closed on a jump with no metastability at all (every run decided within half a CK-to-Q of the edge), and a delay run 2.1 ns before that point fell back. Where FO4 / 2 is under tau_ss / 50, breakpoints two FO4 / 2 apart therefore cover the D ramp and 16 FO4 after it. They lie on whole multiples of their interval counted from time 0, not from D, because ngspice's first step after a breakpoint follows the step before it: with breakpoints fixed to D, runs 6.6e-13 s apart took different steps over the write and came out of order. On fixed multiples, runs whose window starts at the same multiple take the same steps throughout, and D moves smoothly over them, as over the coarse steps. D breakpoints within half an interval of the first CK window are left out. FO4 / 2 over the D edge kept every run in order, and FO4 / 8 there took 47 % more time points (212,676 against 144,879) in two trial runs with a larger budget, both before the wider gap of the next section. Only ss, 0.6 V, -25 C has FO4 / 2 under tau_ss / 50 on ep_jamb_dff, so the decks of the other conditions are unchanged.
 
 ## Balance point
 
